@@ -1,0 +1,87 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the specification, the plan,
+the locked limits and the tool notes. They worked by reading and hand arithmetic. Each row below is a
+failing case they showed, what the plan does about it now, and the test or run that covers it. A
+second reading of the plan added the last two rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Generation time read literally is zero: after the discharge every node already sits within
+       10% of ground when the header turns on (ss, -40 C).
+     - serious
+     - t_gen runs from BCSW falling through VDD/2 to the last entry of any of the row's 32 nodes into
+       the band of the rail it settles at. A node that rises and falls back counts from its return.
+     - ``tests/test_gentime.py`` (a node that rises and falls back), row t_gen.
+   * - The header width does not set generation time: a minimum header fills the 110 fC of a
+       release in 3 to 6 ns at ss, so a width slip never moves t_gen near 40 ns.
+     - serious
+     - Expected t_gen is set by the cells' regeneration (4.7 ns here, schematic). The planted header
+       fault is its length in the wrong unit.
+     - Row t_gen. The header fault is not built yet (listed in ``signoff/pending``).
+   * - A fault that drops a grounding device is never caught: BL is already at 0 V after the
+       initialising write, and the rerun costs 1,280 runs.
+     - serious
+     - The first circuit fault swaps BL and BLB at one sense amplifier in ``wadi_macro``.
+     - The ``[[fault]]`` entry ``tests/faults/sa_swap.patch``, failing function_tt.
+   * - A cell mirrored about its vertical axis shorts Q to QB where the cross-couple crosses the axis,
+       and a strap leaves about 4% capacitance imbalance and a fraction of ones near 0.65.
+     - serious
+     - The cell is two half-cells turned 180 degrees about its centre; extracted C(Q) and C(QB) must
+       agree within 1%.
+     - Not built yet: the core is not drawn (listed in ``signoff/pending``).
+   * - The skewed corners are named the other way round in this kit, so the hardest write is fs at
+       1.62 V and -40 C, which no CI corner holds.
+     - serious
+     - The write driver and the cell are sized at fs, 1.62 V, -40 C. That case joins the crossing
+       runs of the macro and sram benches.
+     - The crossing runs are not done yet (listed in ``signoff/pending``).
+   * - CI time is over the 30-minute aim (about 327 CPU-minutes counted at the plan's ceilings).
+     - serious
+     - A budget of about 210 CPU-minutes: a fingerprint seed from ``.ic``, the checkerboard, the
+       model in 3 minutes, faults aimed at short rows.
+     - The measured times per run in the README.
+   * - With their bitlines left high, the other 15 cells of the row in the fingerprint bench are read
+       when WL rises, hold VBC near 1 V, and the seeded cell's bit comes from another mechanism.
+     - minor
+     - Every cell of the bench's row has its own grounding pair and bitline load, driven as in the
+       macro.
+     - ``benches/fingerprint.cir``, read for this table.
+   * - A 0.45 to 0.55 band for the fraction of ones lies inside the seed noise (sigma 0.031 for 256
+       unbiased bits).
+     - minor
+     - The target is a systematic bias within 0.02, to be checked on a larger seed set outside CI.
+     - Not built yet (listed in ``signoff/pending``).
+   * - The core area target of the plan was already spent by 18 x 18 slots, headers and pairs.
+     - minor
+     - Target 4,500 um2.
+     - Not built yet: area comes from the drawn core.
+   * - A minimum nfet_01v8 has 55 mV of threshold sigma against 21 mV for a minimum pfet_01v8, so the
+       decision is not chiefly the loads unless the pull-downs are wide.
+     - minor
+     - Pull-down 2.2/0.30 um (0.66 um2 of gate, about 10 mV against the load's 21 mV). The access
+       device stays minimum, which gives a cell ratio of 2.6.
+     - Rows hd_within and snm_read.
+   * - The core's kind-analog configuration would have no locked limits of its own.
+     - minor
+     - Its limits file is locked when the core's drawing starts.
+     - Not built yet.
+   * - The whole-circuit function row passes when the low-and-low write does nothing: with BLGND
+       misconnected, the row keeps its zeros and the read matches them.
+     - serious
+     - The macro bench adds to fp_errors every storage node of the regenerated row still above 10% of
+       VDD at the end of the discharge.
+     - ``wadi.post.macro_figures`` and its test, row function_tt.
+   * - The model has no source for its fingerprint bits, so a model that returns the typical bits at
+       every corner passes model_tgen and logic_bench.
+     - serious
+     - The model bench must load the 256 seeded bits of each corner and fail when the file is missing
+       or incomplete, or when its regenerated rows differ from it.
+     - Not built yet: the rule stands with the model's row in ``signoff/pending``.

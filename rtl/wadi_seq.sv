@@ -1,0 +1,186 @@
+// wadi_seq: sequencer for the wadi-print macro
+//
+// A one-cycle start launches a write, a read or a regeneration of row addr, and every step of it
+// lasts the number of cycles set by its parameter. A regeneration writes the row to zero, floats its
+// cell supply with the bitlines grounded and the wordline raised, drops the wordline a cycle before
+// it releases the header and grounding pair, then precharges and reads the new row. Every pin comes
+// straight from a flop, and read data is captured at the end of the sense cycle with a one-cycle valid.
+
+`timescale 1ns / 1ps
+
+module wadi_seq #(
+    parameter int PRECHARGE_CYCLES = 1,
+    parameter int WRITE_CYCLES     = 1,
+    parameter int FLOAT_CYCLES     = 1,
+    parameter int DISCHARGE_CYCLES = 1,
+    parameter int ISOLATE_CYCLES   = 1,
+    parameter int RELEASE_CYCLES   = 6,
+    parameter int RECHARGE_CYCLES  = 1,
+    parameter int ACCESS_CYCLES    = 1,
+    parameter int SENSE_CYCLES     = 1
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+
+    input  logic        start,
+    input  logic [1:0]  op,
+    input  logic [3:0]  addr,
+    input  logic [15:0] wdata,
+    output logic        busy,
+    output logic [15:0] rdata,
+    output logic        valid,
+
+    output logic [3:0]  a,
+    output logic        wlen,
+    output logic        hdroff,
+    output logic        blgnd,
+    output logic        pchb,
+    output logic        wen,
+    output logic        saen,
+    output logic [15:0] d,
+    input  logic [15:0] q
+);
+
+    localparam logic [1:0] OP_REGENERATE = 2'd0;
+    localparam logic [1:0] OP_WRITE      = 2'd1;
+    localparam logic [1:0] OP_READ       = 2'd2;
+
+    // The last RECHARGE_CYCLES of the release precharge the bitlines for the read.
+    localparam int HOLD_CYCLES = RELEASE_CYCLES - RECHARGE_CYCLES;
+
+    localparam int COUNT_WIDTH = 16;
+
+    if (PRECHARGE_CYCLES < 1 || WRITE_CYCLES < 1 || FLOAT_CYCLES < 1 || DISCHARGE_CYCLES < 1
+        || ISOLATE_CYCLES < 1 || HOLD_CYCLES < 1 || RECHARGE_CYCLES < 1 || ACCESS_CYCLES < 1
+        || SENSE_CYCLES < 1) begin : g_bad_length
+        $fatal(1, "wadi_seq: every step needs at least one cycle");
+    end
+
+    typedef enum logic [3:0] {
+        IDLE,
+        PRECHARGE,
+        WRITE,
+        FLOAT,
+        DISCHARGE,
+        ISOLATE,
+        RELEASE,
+        RECHARGE,
+        ACCESS,
+        SENSE
+    } step_t;
+
+    step_t                  step, step_next;
+    logic [COUNT_WIDTH-1:0] count, count_next;
+    logic                   regenerate, regenerate_next;
+    logic                   reading, reading_next;
+    logic [15:0]            data, data_next;
+    logic [3:0]             row_next;
+
+    function automatic logic [COUNT_WIDTH-1:0] length(step_t s);
+        case (s)
+            PRECHARGE: length = COUNT_WIDTH'(PRECHARGE_CYCLES);
+            WRITE:     length = COUNT_WIDTH'(WRITE_CYCLES);
+            FLOAT:     length = COUNT_WIDTH'(FLOAT_CYCLES);
+            DISCHARGE: length = COUNT_WIDTH'(DISCHARGE_CYCLES);
+            ISOLATE:   length = COUNT_WIDTH'(ISOLATE_CYCLES);
+            RELEASE:   length = COUNT_WIDTH'(HOLD_CYCLES);
+            RECHARGE:  length = COUNT_WIDTH'(RECHARGE_CYCLES);
+            ACCESS:    length = COUNT_WIDTH'(ACCESS_CYCLES);
+            SENSE:     length = COUNT_WIDTH'(SENSE_CYCLES);
+            default:   length = COUNT_WIDTH'(1);
+        endcase
+    endfunction
+
+    // Step after the current one finishes
+    function automatic step_t successor(step_t s, logic regen, logic rd);
+        case (s)
+            PRECHARGE: successor = step_t'(rd ? ACCESS : WRITE);
+            WRITE:     successor = step_t'(regen ? FLOAT : IDLE);
+            FLOAT:     successor = DISCHARGE;
+            DISCHARGE: successor = ISOLATE;
+            ISOLATE:   successor = RELEASE;
+            RELEASE:   successor = RECHARGE;
+            RECHARGE:  successor = ACCESS;
+            ACCESS:    successor = SENSE;
+            default:   successor = IDLE;
+        endcase
+    endfunction
+
+    // Next step
+    always_comb begin
+        step_next       = step;
+        count_next      = count;
+        regenerate_next = regenerate;
+        reading_next    = reading;
+        data_next       = data;
+        row_next        = a;
+
+        if (step == IDLE) begin
+            if (start && (op == OP_REGENERATE || op == OP_WRITE || op == OP_READ)) begin
+                step_next       = PRECHARGE;
+                count_next      = length(PRECHARGE);
+                regenerate_next = (op == OP_REGENERATE);
+                reading_next    = (op == OP_READ);
+                data_next       = (op == OP_WRITE) ? wdata : 16'h0000;
+                row_next        = addr;
+            end
+        end else if (count > COUNT_WIDTH'(1)) begin
+            count_next = count - COUNT_WIDTH'(1);
+        end else begin
+            step_next  = successor(step, regenerate, reading);
+            count_next = length(step_next);
+        end
+    end
+
+    // State and pins
+    //
+    // The pins are decoded from the next step so that they change on the same edge as the
+    // step itself and come out of flops without an extra cycle of latency.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            step       <= IDLE;
+            count      <= '0;
+            regenerate <= 1'b0;
+            reading    <= 1'b0;
+            data       <= '0;
+
+            a      <= '0;
+            wlen   <= 1'b0;
+            hdroff <= 1'b0;
+            blgnd  <= 1'b0;
+            pchb   <= 1'b0;
+            wen    <= 1'b0;
+            saen   <= 1'b0;
+            d      <= '0;
+
+            busy  <= 1'b0;
+            valid <= 1'b0;
+            rdata <= '0;
+        end else begin
+            step       <= step_next;
+            count      <= count_next;
+            regenerate <= regenerate_next;
+            reading    <= reading_next;
+            data       <= data_next;
+
+            a      <= row_next;
+            wlen   <= (step_next == WRITE) || (step_next == DISCHARGE) || (step_next == ACCESS);
+            hdroff <= (step_next == FLOAT) || (step_next == DISCHARGE) || (step_next == ISOLATE);
+            blgnd  <= (step_next == FLOAT) || (step_next == DISCHARGE) || (step_next == ISOLATE);
+            pchb   <= !((step_next == IDLE) || (step_next == PRECHARGE) || (step_next == RECHARGE));
+            wen    <= (step_next == WRITE);
+            saen   <= (step_next == SENSE);
+            d      <= (step_next == WRITE) ? data_next : 16'h0000;
+
+            busy <= (step_next != IDLE);
+
+            // Capture at the edge that ends the last sense cycle
+            valid <= 1'b0;
+            if (step == SENSE && step_next != SENSE) begin
+                rdata <= q;
+                valid <= 1'b1;
+            end
+        end
+    end
+
+endmodule

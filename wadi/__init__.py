@@ -1,0 +1,1 @@
+"""Fingerprint statistics and waveform measurements for wadi-print."""

@@ -1,0 +1,142 @@
+"""Figures of the wadi-print benches, printed as 'name = number' for signoff.
+
+Run from the project's root after a deck, with the run folder in SIGNOFF_DIR:
+python3 -m wadi.post snm
+"""
+
+import os
+import sys
+
+from . import snm
+from .energy import supply_energy
+from .gentime import generation_time
+from .stats import bit_of
+from .waves import crossing, value_at
+from .waves import column, read_wrdata
+
+
+def _table(name):
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("SIGNOFF_DIR is not set")
+    return read_wrdata(os.path.join(folder, name))
+
+
+def post_snm():
+    table = _table("snm.txt")
+    sweep = column(table, "v-sweep")
+    margins = []
+    cell = 0
+    while f"v(left{cell})" in table:
+        left = column(table, f"v(left{cell})")
+        right = column(table, f"v(right{cell})")
+        margins.append(1000 * snm.read_snm(sweep, left, right))
+        cell += 1
+    if cell < 200:
+        raise SystemExit(f"only {cell} cells in snm.txt")
+    mean, sigma = snm.mean_sigma(margins)
+    print(f"snm_cells = {cell}")
+    print(f"snm_mean_mv = {mean:.2f}")
+    print(f"snm_sigma_mv = {sigma:.2f}")
+    print(f"snm_min_mv = {min(margins):.2f}")
+    print(f"snm_m4s_mv = {snm.mean_minus_sigmas(margins, 4):.2f}")
+
+
+def post_gentime():
+    table = _table("gentime.txt")
+    names = [name for name in table if name.startswith("v(bcsw")]
+    if len(names) != 1:
+        raise SystemExit("gentime.txt needs exactly one BCSW column")
+    nodes = [table[name] for name in table if name.endswith(".q)") or name.endswith(".qb)")]
+    if len(nodes) != 32:
+        raise SystemExit(f"gentime.txt has {len(nodes)} storage nodes, not 32")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    seconds = generation_time(column(table, "time"), table[names[0]], nodes, vdd)
+    print(f"t_gen_ns = {seconds * 1e9:.3f}")
+
+
+CYCLE = 10e-9
+COLUMNS = 16
+
+
+def macro_figures(table, vdd):
+    """Figures of one regeneration on the whole macro, from its pins and the row's cell nodes.
+
+    The phases are found from the pins: the discharge is the first WLEN pulse that starts after
+    HDROFF rises, the row has settled where WLEN rises again after HDROFF falls, and Q is captured
+    where SAEN falls. A read bit that differs from its settled cell, a cell that has not resolved, and
+    a storage node still above 10% of VDD at the end of the discharge each count as an error.
+    """
+    times = column(table, "time")
+    level = vdd / 2
+    float_start = crossing(times, column(table, "v(hdroff)"), level, 1)
+    discharge_start = crossing(times, column(table, "v(wlen)"), level, 1, after=float_start)
+    discharge_end = crossing(times, column(table, "v(wlen)"), level, -1, after=discharge_start)
+    release = crossing(times, column(table, "v(hdroff)"), level, -1, after=float_start)
+    read_start = crossing(times, column(table, "v(wlen)"), level, 1, after=release)
+    sense = crossing(times, column(table, "v(saen)"), level, 1, after=release)
+    capture = crossing(times, column(table, "v(saen)"), level, -1, after=sense)
+    initialise = crossing(times, column(table, "v(wen)"), level, 1) - CYCLE
+
+    nodes = [name for name in table if name.startswith("v(xmacro.xcore.xr")]
+    if len(nodes) != 2 * COLUMNS:
+        raise SystemExit(f"{len(nodes)} storage nodes saved, not {2 * COLUMNS}")
+    undischarged = sum(value_at(times, table[name], discharge_end - 0.2e-9) > 0.1 * vdd for name in nodes)
+
+    errors = 0
+    bits = []
+    splits = []
+    for index in range(COLUMNS):
+        cell = next(name for name in nodes if name.endswith(f"c{index}.q)"))
+        cell_bar = next(name for name in nodes if name.endswith(f"c{index}.qb)"))
+        read = int(value_at(times, column(table, f"v(q{index})"), capture - 0.3e-9) > level)
+        settled_at = read_start - 0.3e-9
+        try:
+            bit = bit_of(value_at(times, table[cell], settled_at), value_at(times, table[cell_bar], settled_at), vdd)
+        except ValueError:
+            bit = None
+        errors += bit != read
+        bits.append(read)
+        splits.append(abs(value_at(times, column(table, f"v(xmacro.bl{index})"), sense)
+                          - value_at(times, column(table, f"v(xmacro.blb{index})"), sense)))
+
+    supply = [-amps for amps in column(table, "i(vdd)")]
+    energy = supply_energy(times, [vdd] * len(times), supply, initialise, capture)
+    return {
+        "fp_errors": errors + undischarged,
+        "undischarged_nodes": undischarged,
+        "ones": sum(bits),
+        "row_word": sum(bit << index for index, bit in enumerate(bits)),
+        "split_min_mv": 1000 * min(splits),
+        "energy_pj": energy * 1e12 / COLUMNS,
+    }
+
+
+def post_macro():
+    figures = macro_figures(_table("macro.txt"), float(os.environ["SIGNOFF_VDD"]))
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def post_sram():
+    table = _table("sram.txt")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    times = column(table, "time")
+    done = crossing(times, column(table, "v(done)"), vdd / 2, 1)
+    errors = sum(int(value_at(times, column(table, f"v(err{bit})"), done + 1e-9) > vdd / 2) << bit
+                 for bit in range(9))
+    print(f"ckb_errors = {errors}")
+    print(f"done_ns = {done * 1e9:.2f}")
+
+
+BENCHES = {"snm": post_snm, "gentime": post_gentime, "macro": post_macro, "sram": post_sram}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        raise SystemExit(f"usage: python3 -m wadi.post {'|'.join(BENCHES)}")
+    BENCHES[argv[1]]()
+
+
+if __name__ == "__main__":
+    main(sys.argv)
