@@ -69,7 +69,7 @@ foreach name {macro sram} {
         set saved [concat $saved v(done) [indexed v(err@) 9]]
     }
     puts $out ".save $saved"
-    puts $out ".tran 0.1n $bench($name,stop)"
+    puts $out ".tran 0.1n $bench($name,stop) 0 1n"
     puts $out ".control"
     puts $out "set num_threads=1"
     puts $out "set wr_singlescale"

@@ -118,15 +118,24 @@ def post_macro():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
 
 
-def post_sram():
-    table = _table("sram.txt")
-    vdd = float(os.environ["SIGNOFF_VDD"])
+def sram_figures(table, vdd):
+    """Bit errors that the checkerboard driver counted, read where it raises done, and the energy."""
     times = column(table, "time")
     done = crossing(times, column(table, "v(done)"), vdd / 2, 1)
-    errors = sum(int(value_at(times, column(table, f"v(err{bit})"), done + 1e-9) > vdd / 2) << bit
-                 for bit in range(9))
-    print(f"ckb_errors = {errors}")
-    print(f"done_ns = {done * 1e9:.2f}")
+    errors = 0
+    for bit in range(9):
+        level = value_at(times, column(table, f"v(err{bit})"), min(done + 1e-9, times[-1]))
+        errors += int(level > vdd / 2) << bit
+    supply = [-amps for amps in column(table, "i(vdd)")]
+    energy = supply_energy(times, [vdd] * len(times), supply, times[0], done)
+    return {"ckb_errors": errors, "done_ns": done * 1e9, "ckb_energy_pj": energy * 1e12}
+
+
+def post_sram():
+    figures = sram_figures(_table("sram.txt"), float(os.environ["SIGNOFF_VDD"]))
+    print(f"ckb_errors = {figures['ckb_errors']}")
+    print(f"done_ns = {figures['done_ns']:.2f}")
+    print(f"ckb_energy_pj = {figures['ckb_energy_pj']:.4g}")
 
 
 BENCHES = {"snm": post_snm, "gentime": post_gentime, "macro": post_macro, "sram": post_sram}

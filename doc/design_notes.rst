@@ -1,0 +1,61 @@
+Design notes
+============
+
+Each entry is a failure met while building wadi-print, with its cause and its fix.
+
+Sense amplifier offset of 50 mV
+-------------------------------
+
+The first sense amplifier had an input-referred offset sigma of 50 mV at tt (40 instances, fixed
+seeds). With both bitlines near VDD the input pair has little gain before the latch takes over, so
+the minimum-size latch devices set the offset. The latch nMOS went to 1.0/0.50 um, the latch pMOS to
+1.0/0.30 um and the input pair to 1.5/0.30 um, which brought the sigma to 21 to 23 mV at tt and ss
+for about 4 fF more on each bitline.
+
+Offset bench read a 22 mV mean at ss
+------------------------------------
+
+SAEN was high for only 0.85 ns in the offset bench, too short for small inputs to resolve at ss and
+-40 C. This was a bench fault. SAEN now stays high for 2.5 ns, and the mean fell to 4 mV.
+
+Timestep too small in the column bench
+--------------------------------------
+
+The column bench stopped with "timestep too small" where PCHB and SAEN switch on one edge. A 50 ps
+largest step and gear integration got it through. The whole-macro benches feed every pin through a
+kit buffer and have not met it.
+
+Co-simulation hung on a 36-bit output port
+------------------------------------------
+
+With the checkerboard driver's 36 outputs on one port, ngspice hung at the first output change. The
+Icarus link of d_cosim keeps each port in one 32-bit word. The driver now has two output ports
+(pins, then errors and done), and the deck lists the same nodes in the same order.
+
+Icarus counted ones wrongly
+---------------------------
+
+``$countones(x ^ y)`` returned 12 for an all-zero result in Icarus 13. The checkerboard driver counts
+its bit errors with a loop.
+
+Discharge measured at the wrong wordline pulse
+----------------------------------------------
+
+The first macro measurement took the end of the discharge at the first fall of WLEN after HDROFF
+rose. The initialising write's WLEN falls on the same clock edge that raises HDROFF, about 30 ps
+after it through the pin buffers, so every QB node counted as not discharged. The discharge is now
+the first WLEN pulse that starts after HDROFF rises.
+
+The read-margin bench found no cells
+------------------------------------
+
+signoff supplies only the cells that a deck instantiates by name, and the read-margin bench
+instantiates the half-cell alone. ``wadi_half`` is listed as a cell of its own, read from the same
+file as ``wadi_cell``, so the two halves keep one set of sizes.
+
+Fingerprint split measure failed
+--------------------------------
+
+A ``.meas`` of ``v(x7.q,x7.qb)`` failed because only the two nodes are saved, and ngspice printed
+nothing for it. Each node is measured on its own and the split is formed in the bench script, which
+fails when any measure is missing.
