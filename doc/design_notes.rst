@@ -59,3 +59,12 @@ Fingerprint split measure failed
 A ``.meas`` of ``v(x7.q,x7.qb)`` failed because only the two nodes are saved, and ngspice printed
 nothing for it. Each node is measured on its own and the split is formed in the bench script, which
 fails when any measure is missing.
+
+Grounding fault not caught at first
+-----------------------------------
+
+With BLGND tied off in ``wadi_macro``, the macro bench counted 16 errors at both seeds, as it should,
+but signoff refused the row because both seeds printed the same figures: every bit was stuck at 0,
+and the analog figures were printed to four digits, where the mismatch no longer showed. The macro
+figures are now printed to six significant digits, which separates the two seeds (for example
+1850.51 mV and 1850.69 mV of smallest bitline split).

@@ -114,8 +114,9 @@ def macro_figures(table, vdd):
 
 def post_macro():
     figures = macro_figures(_table("macro.txt"), float(os.environ["SIGNOFF_VDD"]))
+    # Enough digits that the mismatch still shows when every bit is stuck.
     for name, value in figures.items():
-        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 
 def sram_figures(table, vdd):

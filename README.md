@@ -60,7 +60,38 @@ a SAEN cycle.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic: ngspice on the hand-written blocks with estimated wire
+loads, as run by `signoff run signoff/wadi.toml` (its report is `build/signoff/wadi/report.json`). No
+block is drawn yet, so nothing here is from an extracted layout. Mismatch rows use the kit's mismatch
+models with fixed seeds 1 to N, the same at every corner. Transient runs carry no device noise, so the
+Hamming distance covers supply and temperature only.
+
+| Row | Limit | tt | ss | ff | sf | fs |
+| --- | --- | --- | --- | --- | --- | --- |
+| Read bits unlike the settled cells, whole macro (2 seeds) | 0 | 0 | 0 | 0 | 0 | 0 |
+| Within-class fractional HD, 256 seeds | at most 12% (stretch 6%) | 0 | 2.7% | 2.3% | 0.8% | 0.8% |
+| Fraction of ones, 256 seeds | 0.40 to 0.60 | 0.512 | 0.504 | 0.492 | 0.500 | 0.512 |
+| Generation time, ss at -40 C and 85 C (2 seeds) | at most 40 ns | | 4.7 ns (-40 C), 3.6 ns (85 C) | | | |
+| Energy per generated and read bit (2 seeds) | at most 1 pJ | 0.33 pJ | | | | |
+| Checkerboard bits in error, all 16 rows (2 seeds) | 0 | 0 | 0 | 0 | 0 | 0 |
+| Read SNM at 1.62 V, mean minus 4 sigma, 200 cells (worse of 2 seeds) | at least 50 mV (stretch 80 mV) | 393 mV | 435 mV | 345 mV | 320 mV | 460 mV |
+
+The timed model, the sequencer's own bench and its flow through OpenROAD are not built yet, so their
+rows stand in `signoff/pending` and the verdict is SIGNOFF OPEN.
+
+The benches are single-threaded. Measured CPU time for one run on one core (from `signoff sim` at the
+corner named):
+
+| Bench | What it simulates | One run |
+| --- | --- | --- |
+| macro | whole macro, one regeneration and read, 175 ns (tt) | 2.3 min |
+| sram | whole macro, checkerboard written to and read from all rows, 1.14 us (tt) | 11 min |
+| fingerprint | one row of 16 cells with their grounding pairs, at the corner and at 1.8 V, 27 C (ss) | 1.9 s |
+| gentime | core and decoder, one regeneration, 100 ns (ss) | 1.4 min |
+| snm | 200 cells in one DC sweep (tt) | 14 s |
+
+The checkerboard bench is over the plan's 5 minutes a run, and a whole `signoff run` took 36 minutes
+on 8 cores (204 CPU-minutes), over the 30-minute aim.
 
 ## Use
 
