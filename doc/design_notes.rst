@@ -6,17 +6,18 @@ Each entry is a failure met while building wadi-print, with its cause and its fi
 Sense amplifier offset of 50 mV
 -------------------------------
 
-The first sense amplifier had an input-referred offset sigma of 50 mV at tt (40 instances, fixed
-seeds). With both bitlines near VDD the input pair has little gain before the latch takes over, so
+The first sense amplifier had an input-referred offset sigma of 50 mV at tt (schematic, 40 instances
+with fixed seeds, in an offset deck run while the block was designed and not kept in the project). With both bitlines near VDD the input pair has little gain before the latch takes over, so
 the minimum-size latch devices set the offset. The latch nMOS went to 1.0/0.50 um, the latch pMOS to
 1.0/0.30 um and the input pair to 1.5/0.30 um, which brought the sigma to 21 to 23 mV at tt and ss
-for about 4 fF more on each bitline.
+(same deck, schematic) for about 4 fF more on each bitline.
 
 Offset bench read a 22 mV mean at ss
 ------------------------------------
 
 SAEN was high for only 0.85 ns in the offset bench, too short for small inputs to resolve at ss and
--40 C. This was a bench fault. SAEN now stays high for 2.5 ns, and the mean fell to 4 mV.
+-40 C. This was a bench fault. SAEN now stays high for 2.5 ns, and the mean fell to 4 mV (same
+offset deck, schematic).
 
 Timestep too small in the column bench
 --------------------------------------
@@ -66,5 +67,5 @@ Grounding fault not caught at first
 With BLGND tied off in ``wadi_macro``, the macro bench counted 16 errors at both seeds, as it should,
 but signoff refused the row because both seeds printed the same figures: every bit was stuck at 0,
 and the analog figures were printed to four digits, where the mismatch no longer showed. The macro
-figures are now printed to six significant digits, which separates the two seeds (for example
-1850.51 mV and 1850.69 mV of smallest bitline split).
+figures are now printed to six significant digits, which separates the two seeds (1850.51 mV and
+1850.69 mV of smallest bitline split in the fault's two tt runs under ``signoff run``, schematic).

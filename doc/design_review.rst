@@ -23,8 +23,9 @@ second reading of the plan added the last two rows.
    * - The header width does not set generation time: a minimum header fills the 110 fC of a
        release in 3 to 6 ns at ss, so a width slip never moves t_gen near 40 ns.
      - serious
-     - Expected t_gen is set by the cells' regeneration (4.7 ns here, schematic). The planted header
-       fault is its length in the wrong unit.
+     - Expected t_gen is set by the cells' regeneration: 4.7 ns at ss and -40 C in ``signoff run
+       signoff/wadi.toml``, on the schematic. The planted header fault is its length in the wrong
+       unit.
      - Row t_gen. The header fault is not built yet (listed in ``signoff/pending``).
    * - A fault that drops a grounding device is never caught: BL is already at 0 V after the
        initialising write, and the rerun costs 1,280 runs.
@@ -66,7 +67,8 @@ second reading of the plan added the last two rows.
    * - A minimum nfet_01v8 has 55 mV of threshold sigma against 21 mV for a minimum pfet_01v8, so the
        decision is not chiefly the loads unless the pull-downs are wide.
      - minor
-     - Pull-down 2.2/0.30 um (0.66 um2 of gate, about 10 mV against the load's 21 mV). The access
+     - Pull-down 2.2/0.30 um: 0.66 um2 of gate, about 10 mV of threshold sigma when the measured
+       spread of a 0.42/0.30 device is scaled by area, against the load's 21 mV. The access
        device stays minimum, which gives a cell ratio of 2.6.
      - Rows hd_within and snm_read.
    * - The core's kind-analog configuration would have no locked limits of its own.
