@@ -11,13 +11,19 @@ include rtl/build.mk
 
 netlists: cells/wadi_core.spice cells/wadi_macro.spice
 
-cells/wadi_core.spice cells/wadi_macro.spice &: cells/levels.tcl
+# Generated files are committed beside their scripts, and typed out again on every build.
+cells/wadi_core.spice cells/wadi_macro.spice &: cells/levels.tcl FORCE
 	$(TCLSH) cells/levels.tcl
 
-benches: benches/snm.sp benches/gentime.sp
+benches: benches/snm.sp benches/gentime.sp benches/macro.sp benches/sram.sp
 
-benches/%.sp: benches/%.tcl
+benches/macro.sp benches/sram.sp &: benches/whole.tcl FORCE
+	$(TCLSH) benches/whole.tcl
+
+benches/%.sp: benches/%.tcl FORCE
 	$(TCLSH) $< > $@
+
+FORCE:
 
 # One regeneration on the whole circuit at typical, first seed
 fingerprint: all
