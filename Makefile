@@ -4,8 +4,8 @@ TCLSH ?= tclsh
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists benches fingerprint test unit signoff clean
-all: netlists benches vvp
+.PHONY: all netlists benches layout fingerprint crossings ones-bias test unit signoff clean
+all: netlists benches vvp layout
 
 include rtl/build.mk
 
@@ -25,10 +25,50 @@ benches/%.sp: benches/%.tcl FORCE
 
 FORCE:
 
+# Drawn core, from the kit's device generators; every size is read from cells/*.spice
+MAGIC ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := wadi_cell wadi_hdr wadi_blgnd
+
+layout: build/layout/wadi_core.gds
+
+build/layout/%.gds: layout/%.tcl cells/%.spice
+	@mkdir -p $(@D)
+	rm -f $@
+	$(MAGIC) $< </dev/null
+	test -s $@
+
+build/layout/wadi_core.gds: layout/wadi_core.tcl $(DRAWN:%=build/layout/%.gds)
+	rm -f $@
+	$(MAGIC) $< </dev/null
+	test -s $@
+
 # One regeneration on the whole circuit at typical, first seed
 fingerprint: all
 	$(SIGNOFF) sim signoff/wadi.toml macro --corner tt --samples 2
 	$(PYTHON) -m wadi.show build/signoff/wadi.sim.macro/spec/macro/tt_sample_1
+
+# Each block's shortest bench once at the crossings of the specification's ranges (outside CI).
+# A crossing is CORNER:VDD:TEMP; the fingerprint bench runs 32 seeds, the others two.
+CROSSINGS := ss:1.62:85 ff:1.62:85 fs:1.62:-40 sf:1.98:-40
+CROSSING_BENCHES := macro sram gentime snm
+crossings: all
+	@mkdir -p build/crossings
+	@for crossing in $(CROSSINGS); do \
+	    set -- $$(echo $$crossing | tr : ' '); \
+	    name=$$1_$$2v_$$3c; \
+	    $(SIGNOFF) sim signoff/wadi.toml $(CROSSING_BENCHES) --corner $$1 --at vdd=$$2 --at temp=$$3 \
+	        --samples 2 -j 8 --out build/crossings/$$name > build/crossings/$$name.log 2>&1; \
+	    $(SIGNOFF) sim signoff/wadi.toml fingerprint --corner $$1 --at vdd=$$2 --at temp=$$3 \
+	        --samples 32 -j 8 --out build/crossings/$${name}_fingerprint >> build/crossings/$$name.log 2>&1; \
+	    echo "---- $$name"; grep -E '^(row|macro|sram|gentime|snm|fingerprint) ' build/crossings/$$name.log; \
+	done
+
+# Fraction of ones on 2,048 seeds drawn apart from CI's (outside CI)
+ONES_SEED ?= 20261224
+ones-bias: all
+	$(SIGNOFF) sim signoff/wadi.toml fingerprint --corner tt --samples 2048 --seed $(ONES_SEED) -j 8 \
+	    --out build/ones-bias > build/ones-bias.log 2>&1
+	$(PYTHON) -m wadi.bias build/ones-bias/spec/fingerprint
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -2,7 +2,8 @@
 """Fingerprint bench: one seeded cell regenerated at the corner and at 1.8 V, 27 C in one ngspice run.
 
 Prints flip (the corner's bit against the 1.8 V, 27 C bit of the same process and seed), bit, and
-split_mv, the cell's node split 1 ns after release at the corner.
+split_mv, the cell's node split 1 ns after release at the corner. The row's wire loads are read from
+the core in the run's netlist, less what the bench's own cells already carry.
 """
 
 import os
@@ -11,17 +12,43 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from wadi.netlist import net_capacitance  # noqa: E402
 from wadi.stats import bit_of  # noqa: E402
 
 BODY = os.path.join(os.path.dirname(os.path.abspath(__file__)), "fingerprint.cir")
 MEASURES = ("q_settled", "qb_settled", "q_discharged", "qb_discharged", "q_early", "qb_early")
+ROW, COLUMN, ROWS = 5, 7, 16
+
+# Drain junctions of the other rows' access devices on each bitline, about 0.4 fF each at 0 V
+OTHER_DRAINS = 15 * 0.4e-15
 
 
-def deck(header, netlist, corner_temp):
+def wire_loads(netlist):
+    """Wire load of the seeded cell's VBC, WL and bitlines, in farads, from the core's extraction."""
+    with open(netlist) as handle:
+        text = handle.read()
+    cell = lambda net: net_capacitance(text, "wadi_cell", net)
+    loads = {
+        "cvbc": net_capacitance(text, "wadi_core", f"VBC{ROW}") - ROWS * cell("VBC")
+        - net_capacitance(text, "wadi_hdr", "VBC"),
+        "cwl": net_capacitance(text, "wadi_core", f"WL{ROW}") - ROWS * cell("WL"),
+        "cbitline": max(net_capacitance(text, "wadi_core", f"BL{COLUMN}"),
+                        net_capacitance(text, "wadi_core", f"BLB{COLUMN}"))
+        - max(cell("BL"), cell("BLB")) - net_capacitance(text, "wadi_blgnd", "BL") + OTHER_DRAINS,
+    }
+    for name, farads in loads.items():
+        if farads < -0.1e-15:
+            raise SystemExit(f"{name} comes out at {farads * 1e15:.2f} fF: the core carries less than its parts")
+    return {name: max(farads, 0.0) for name, farads in loads.items()}
+
+
+def deck(header, netlist, loads):
     # The second transient runs the same instances, so each keeps its mismatch draw.
+    params = " ".join(f"{name}={farads:.4e}" for name, farads in loads.items())
     return f"""* wadi-print fingerprint, one seed
 .include {header}
 .include {netlist}
+.param {params}
 .include {BODY}
 .control
 set num_threads=1
@@ -55,7 +82,8 @@ def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     with open(os.path.join(folder, "fingerprint.sp"), "w") as handle:
-        handle.write(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_TEMP"]))
+        loads = wire_loads(os.environ["SIGNOFF_NETLIST"])
+        handle.write(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], loads))
     run = subprocess.run(["ngspice", "-b", "fingerprint.sp"], cwd=folder, capture_output=True, text=True)
     log = run.stdout + run.stderr
     with open(os.path.join(folder, "fingerprint.log"), "w") as handle:
@@ -73,6 +101,8 @@ def main():
     print(f"bit = {bit}")
     print(f"split_mv = {1000 * (at_corner['q_early'] - at_corner['qb_early']):.3f}")
     print(f"discharged_mv = {1000 * max(at_corner['q_discharged'], at_corner['qb_discharged']):.1f}")
+    print(f"bitline_load_ff = {loads['cbitline'] * 1e15:.3f}")
+    print(f"vbc_load_ff = {loads['cvbc'] * 1e15:.3f}")
 
 
 if __name__ == "__main__":

@@ -69,3 +69,26 @@ but signoff refused the row because both seeds printed the same figures: every b
 and the analog figures were printed to four digits, where the mismatch no longer showed. The macro
 figures are now printed to six significant digits, which separates the two seeds (1850.51 mV and
 1850.69 mV of smallest bitline split in the fault's two tt runs under ``signoff run``, schematic).
+
+Header fault drawn outside the models
+-------------------------------------
+
+The header fault was first written as ``l=150``, a length typed in nanometres. The layout script drew
+it (151.5 um long), but ngspice refused the device: the longest pfet_01v8 bin of the kit's combined
+models ends at l = 20.2 um, so the fault would have failed the generation-time row by a crash, which
+is no catch. The fault is now ``l=15``, the length typed in hundredths of a micrometre. The header
+then carries about 1 uA at ss, and the core alone took 296 to 308 ns to regenerate a row on the
+schematic (``signoff sim signoff/wadi_core.toml gentime --corner ss --schematic --samples 2`` on a
+patched copy). The generation-time bench runs for 600 ns, so the slow case still ends inside its
+window and prints its figure.
+
+Cell symmetry read low with a floating node
+-------------------------------------------
+
+The first symmetry bench drove 1 A of AC current into Q with QB left floating, and read the extracted
+cell as 2.1% unbalanced (6.23 fF on Q against 6.37 fF on QB), although the extracted wiring on the two
+nodes agreed within 0.1% and the devices on them have equal sizes and diffusion areas. The kit's
+transcapacitances are not reciprocal (the transfer from Q to QB was 5.28 Mohm, from QB to Q
+5.81 Mohm), so a floating node loads Q and QB unequally. The bench now holds every node, the other
+storage node included, and reads the current of a 1 V AC source on Q, then on QB. That gives 6.61 fF
+and 6.63 fF, 0.24% apart (``signoff sim signoff/wadi_core.toml symmetry``, extracted cell).

@@ -3,8 +3,10 @@
 // A one-cycle start launches a write, a read or a regeneration of row addr, and every step of it
 // lasts the number of cycles set by its parameter. A regeneration writes the row to zero, floats its
 // cell supply with the bitlines grounded and the wordline raised, drops the wordline a cycle before
-// it releases the header and grounding pair, then precharges and reads the new row. Every pin comes
-// straight from a flop, and read data is captured at the end of the sense cycle with a one-cycle valid.
+// it releases the header and grounding pair, then precharges and reads the new row. Busy is low in
+// idle and in the last cycle of an operation, where a start goes straight into the next precharge.
+// Every pin comes straight from a flop, and read data is captured at the end of the sense cycle with
+// a one-cycle valid.
 
 `timescale 1ns / 1ps
 
@@ -106,6 +108,11 @@ module wadi_seq #(
         endcase
     endfunction
 
+    // Idle, or the last cycle of an operation
+    function automatic logic ready(step_t s, logic [COUNT_WIDTH-1:0] n, logic regen, logic rd);
+        ready = (s == IDLE) || (n == COUNT_WIDTH'(1) && successor(s, regen, rd) == IDLE);
+    endfunction
+
     // Next step
     always_comb begin
         step_next       = step;
@@ -115,15 +122,16 @@ module wadi_seq #(
         data_next       = data;
         row_next        = a;
 
-        if (step == IDLE) begin
-            if (start && (op == OP_REGENERATE || op == OP_WRITE || op == OP_READ)) begin
-                step_next       = PRECHARGE;
-                count_next      = length(PRECHARGE);
-                regenerate_next = (op == OP_REGENERATE);
-                reading_next    = (op == OP_READ);
-                data_next       = (op == OP_WRITE) ? wdata : 16'h0000;
-                row_next        = addr;
-            end
+        if (start && (op == OP_REGENERATE || op == OP_WRITE || op == OP_READ)
+            && ready(step, count, regenerate, reading)) begin
+            step_next       = PRECHARGE;
+            count_next      = length(PRECHARGE);
+            regenerate_next = (op == OP_REGENERATE);
+            reading_next    = (op == OP_READ);
+            data_next       = (op == OP_WRITE) ? wdata : 16'h0000;
+            row_next        = addr;
+        end else if (step == IDLE) begin
+            step_next = IDLE;
         end else if (count > COUNT_WIDTH'(1)) begin
             count_next = count - COUNT_WIDTH'(1);
         end else begin
@@ -172,7 +180,7 @@ module wadi_seq #(
             saen   <= (step_next == SENSE);
             d      <= (step_next == WRITE) ? data_next : 16'h0000;
 
-            busy <= (step_next != IDLE);
+            busy <= !ready(step_next, count_next, regenerate_next, reading_next);
 
             // Capture at the edge that ends the last sense cycle
             valid <= 1'b0;

@@ -1,6 +1,6 @@
 import pytest
 
-from wadi.post import COLUMNS, macro_figures
+from wadi.post import COLUMNS, REGENERATED, ROWS, macro_figures
 from wadi.waves import WaveError
 
 VDD = 1.8
@@ -19,8 +19,12 @@ def pulse(times, edges):
     return values
 
 
-def regeneration(bits, read=None, stuck_node=None):
-    """A clean regeneration: initialise 10-30 ns, float 30, discharge 40-50, release 60, read 120-140."""
+def regeneration(bits, read=None, stuck_node=None, ends=None):
+    """A clean regeneration: initialise 10-30 ns, float 30, discharge 40-50, release 60, read 120-140.
+
+    The other rows hold their starting checkerboard throughout, except that `ends` can set the last
+    Q and QB of a cell, by (row, column).
+    """
     times = [k * 0.5 * NS for k in range(301)]
     table = {
         "time": times,
@@ -44,6 +48,19 @@ def regeneration(bits, read=None, stuck_node=None):
         table[f"v(q{index})"] = pulse(times, [131 * NS]) if read[index] else [0.0] * len(times)
         table[f"v(xmacro.bl{index})"] = [VDD] * len(times)
         table[f"v(xmacro.blb{index})"] = [VDD - (0.3 if index == 3 else 0.5)] * len(times)
+
+    # other rows
+    ends = ends or {}
+    for row in range(ROWS):
+        if row == REGENERATED:
+            continue
+        for index in range(COLUMNS):
+            q = VDD if (row + index) % 2 else 0.0
+            cell = f"v(xmacro.xcore.xr{row}c{index}"
+            table[f"{cell}.q)"] = [q] * len(times)
+            table[f"{cell}.qb)"] = [VDD - q] * len(times)
+            if (row, index) in ends:
+                table[f"{cell}.q)"][-1], table[f"{cell}.qb)"][-1] = ends[row, index]
     return table
 
 
@@ -81,3 +98,44 @@ def test_missing_pin_or_node_fails():
     del table["v(xmacro.xcore.xr5c7.qb)"]
     with pytest.raises(SystemExit):
         macro_figures(table, VDD)
+
+
+def test_other_rows_kept():
+    figures = macro_figures(regeneration(BITS), VDD)
+    assert figures["disturbed_cells"] == 0
+
+
+# Row 0, column 3 starts with Q high, and row 6, column 2 with Q low.
+@pytest.mark.parametrize("cell, ends", [((0, 3), (0.0, VDD)), ((6, 2), (VDD, 0.0))])
+def test_disturbed_cell_counts_either_way(cell, ends):
+    figures = macro_figures(regeneration(BITS, ends={cell: ends}), VDD)
+    assert figures["disturbed_cells"] == 1
+    assert figures["fp_errors"] == 1
+
+
+def test_cell_at_mid_rail_counts():
+    figures = macro_figures(regeneration(BITS, ends={(15, 15): (0.9, 0.85)}), VDD)
+    assert figures["disturbed_cells"] == 1
+    assert figures["fp_errors"] == 1
+
+
+def test_cell_that_recovers_by_the_end_is_kept():
+    table = regeneration(BITS)
+    table["v(xmacro.xcore.xr9c4.q)"][100] = VDD
+    table["v(xmacro.xcore.xr9c4.qb)"][100] = 0.0
+    assert macro_figures(table, VDD)["disturbed_cells"] == 0
+
+
+def test_missing_other_row_node_fails():
+    table = regeneration(BITS)
+    del table["v(xmacro.xcore.xr12c0.qb)"]
+    with pytest.raises(WaveError):
+        macro_figures(table, VDD)
+
+
+def test_extracted_inner_nets_read_under_schematic_names():
+    from wadi.post import schematic_names
+
+    table = schematic_names({"time": [0.0], "v(xmacro.xcore.xr5c12_qb)": [1.0], "v(xcore.xr0c3_q)": [0.5],
+                             "v(xmacro.bl3)": [1.8]})
+    assert set(table) == {"time", "v(xmacro.xcore.xr5c12.qb)", "v(xcore.xr0c3.q)", "v(xmacro.bl3)"}

@@ -5,6 +5,7 @@ python3 -m wadi.post snm
 """
 
 import os
+import re
 import sys
 
 from . import snm
@@ -15,11 +16,16 @@ from .waves import crossing, value_at
 from .waves import column, read_wrdata
 
 
+def schematic_names(table):
+    """Columns under the schematic's names: an extracted core's inner net xr5c3_q reads as xr5c3.q."""
+    return {re.sub(r"(xr\d+c\d+)_(qb?)\)", r"\1.\2)", name): values for name, values in table.items()}
+
+
 def _table(name):
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise SystemExit("SIGNOFF_DIR is not set")
-    return read_wrdata(os.path.join(folder, name))
+    return schematic_names(read_wrdata(os.path.join(folder, name)))
 
 
 def post_snm():
@@ -56,7 +62,9 @@ def post_gentime():
 
 
 CYCLE = 10e-9
+ROWS = 16
 COLUMNS = 16
+REGENERATED = 5
 
 
 def macro_figures(table, vdd):
@@ -65,7 +73,9 @@ def macro_figures(table, vdd):
     The phases are found from the pins: the discharge is the first WLEN pulse that starts after
     HDROFF rises, the row has settled where WLEN rises again after HDROFF falls, and Q is captured
     where SAEN falls. A read bit that differs from its settled cell, a cell that has not resolved, and
-    a storage node still above 10% of VDD at the end of the discharge each count as an error.
+    a storage node still above 10% of VDD at the end of the discharge each count as an error. So does
+    every cell of the other rows that at the last point is not resolved or no longer holds the
+    checkerboard it started in (Q high where row plus column is odd).
     """
     times = column(table, "time")
     level = vdd / 2
@@ -78,7 +88,7 @@ def macro_figures(table, vdd):
     capture = crossing(times, column(table, "v(saen)"), level, -1, after=sense)
     initialise = crossing(times, column(table, "v(wen)"), level, 1) - CYCLE
 
-    nodes = [name for name in table if name.startswith("v(xmacro.xcore.xr")]
+    nodes = [name for name in table if name.startswith(f"v(xmacro.xcore.xr{REGENERATED}c")]
     if len(nodes) != 2 * COLUMNS:
         raise SystemExit(f"{len(nodes)} storage nodes saved, not {2 * COLUMNS}")
     undischarged = sum(value_at(times, table[name], discharge_end - 0.2e-9) > 0.1 * vdd for name in nodes)
@@ -100,11 +110,25 @@ def macro_figures(table, vdd):
         splits.append(abs(value_at(times, column(table, f"v(xmacro.bl{index})"), sense)
                           - value_at(times, column(table, f"v(xmacro.blb{index})"), sense)))
 
+    disturbed = 0
+    for row in range(ROWS):
+        if row == REGENERATED:
+            continue
+        for index in range(COLUMNS):
+            cell = f"v(xmacro.xcore.xr{row}c{index}"
+            q, qb = column(table, f"{cell}.q)")[-1], column(table, f"{cell}.qb)")[-1]
+            try:
+                bit = bit_of(q, qb, vdd)
+            except ValueError:
+                bit = None
+            disturbed += bit != (row + index) % 2
+
     supply = [-amps for amps in column(table, "i(vdd)")]
     energy = supply_energy(times, [vdd] * len(times), supply, initialise, capture)
     return {
-        "fp_errors": errors + undischarged,
+        "fp_errors": errors + undischarged + disturbed,
         "undischarged_nodes": undischarged,
+        "disturbed_cells": disturbed,
         "ones": sum(bits),
         "row_word": sum(bit << index for index, bit in enumerate(bits)),
         "split_min_mv": 1000 * min(splits),
@@ -113,7 +137,12 @@ def macro_figures(table, vdd):
 
 
 def post_macro():
-    figures = macro_figures(_table("macro.txt"), float(os.environ["SIGNOFF_VDD"]))
+    table = _table("macro.txt")
+    # The other rows come with their last two points only, as v(node)[lo,hi].
+    for name, values in _table("macro_rows.txt").items():
+        if "[" in name:
+            table[name.split("[")[0]] = values
+    figures = macro_figures(table, float(os.environ["SIGNOFF_VDD"]))
     # Enough digits that the mismatch still shows when every bit is stuck.
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

@@ -8,10 +8,11 @@
 // word and hangs on a wider one.
 //
 // Row r is written with 16'h5555 when r is even and 16'hAAAA when r is odd (d[i] drives column i).
-// Cycles count from 0 at the first rising clock edge after rst_n rises. The write of row r
-// precharges in cycle 3r and drives wen and wlen in cycle 3r + 1, then idles a cycle. The read of
-// row r precharges in cycle 48 + 4r, raises wlen in cycle 49 + 4r and saen in cycle 50 + 4r, then
-// idles a cycle. The last read is scored at edge 112, where done rises.
+// Cycles count from 0 at the first rising clock edge after rst_n rises, and the 32 commands follow
+// each other without an idle cycle. The write of row r precharges in cycle 2r and drives wen and
+// wlen in cycle 2r + 1. The read of row r precharges in cycle 32 + 3r, raises wlen in cycle 33 + 3r
+// and saen in cycle 34 + 3r. The last read is captured at edge 80 and scored at edge 81, where done
+// rises.
 
 `timescale 1ns / 1ps
 
@@ -43,7 +44,6 @@ module wadi_drive_sram (
     logic [5:0]  command;
     logic [3:0]  row;
     logic        reading;
-    logic [3:0]  checked_row;
     logic [4:0]  checks;
 
     assign {clk, rst_n, q} = from_spice;
@@ -90,21 +90,21 @@ module wadi_drive_sram (
     );
 
     // Issue commands and score reads
+    //
+    // The next command is already taken when a read's data comes out, so the reads are scored by
+    // their order, which is row order.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            command     <= '0;
-            checked_row <= '0;
-            checks      <= '0;
-            errors      <= '0;
-            done        <= 1'b0;
+            command <= '0;
+            checks  <= '0;
+            errors  <= '0;
+            done    <= 1'b0;
         end else begin
-            if (start) begin
-                command     <= command + 6'd1;
-                checked_row <= row;
-            end
+            if (start)
+                command <= command + 6'd1;
 
             if (valid) begin
-                errors <= errors + 9'(mismatches(rdata, pattern(checked_row)));
+                errors <= errors + 9'(mismatches(rdata, pattern(checks[3:0])));
                 checks <= checks + 5'd1;
                 if (checks == 5'd15)
                     done <= 1'b1;
