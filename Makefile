@@ -31,7 +31,7 @@ DRAWN := wadi_cell wadi_hdr wadi_blgnd
 
 layout: build/layout/wadi_core.gds
 
-build/layout/%.gds: layout/%.tcl cells/%.spice
+build/layout/%.gds: layout/%.tcl cells/%.spice layout/devices.tcl
 	@mkdir -p $(@D)
 	rm -f $@
 	$(MAGIC) $< </dev/null
@@ -49,6 +49,7 @@ fingerprint: all
 
 # Each block's shortest bench once at the crossings of the specification's ranges (outside CI).
 # A crossing is CORNER:VDD:TEMP; the fingerprint bench runs 32 seeds, the others two.
+# The four crossings run side by side, two cores each.
 CROSSINGS := ss:1.62:85 ff:1.62:85 fs:1.62:-40 sf:1.98:-40
 CROSSING_BENCHES := macro sram gentime snm
 crossings: all
@@ -56,11 +57,14 @@ crossings: all
 	@for crossing in $(CROSSINGS); do \
 	    set -- $$(echo $$crossing | tr : ' '); \
 	    name=$$1_$$2v_$$3c; \
-	    $(SIGNOFF) sim signoff/wadi.toml $(CROSSING_BENCHES) --corner $$1 --at vdd=$$2 --at temp=$$3 \
-	        --samples 2 -j 8 --out build/crossings/$$name > build/crossings/$$name.log 2>&1; \
-	    $(SIGNOFF) sim signoff/wadi.toml fingerprint --corner $$1 --at vdd=$$2 --at temp=$$3 \
-	        --samples 32 -j 8 --out build/crossings/$${name}_fingerprint >> build/crossings/$$name.log 2>&1; \
-	    echo "---- $$name"; grep -E '^(row|macro|sram|gentime|snm|fingerprint) ' build/crossings/$$name.log; \
+	    { $(SIGNOFF) sim signoff/wadi.toml $(CROSSING_BENCHES) --corner $$1 --at vdd=$$2 --at temp=$$3 \
+	        --samples 2 -j 2 --out build/crossings/$$name; \
+	      $(SIGNOFF) sim signoff/wadi.toml fingerprint --corner $$1 --at vdd=$$2 --at temp=$$3 \
+	        --samples 32 -j 2 --out build/crossings/$${name}_fingerprint; } > build/crossings/$$name.log 2>&1 & \
+	done; wait
+	@for crossing in $(CROSSINGS); do \
+	    set -- $$(echo $$crossing | tr : ' '); \
+	    echo "---- $$1_$$2v_$$3c"; grep -E '^(row|macro|sram|gentime|snm|fingerprint) ' build/crossings/$$1_$$2v_$$3c.log; \
 	done
 
 # Fraction of ones on 2,048 seeds drawn apart from CI's (outside CI)
@@ -73,11 +77,15 @@ ones-bias: all
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration is run whole, and a failed one fails the target after all have run.
+# Every configuration is run whole, side by side, and a failed one fails the target after all have run.
 signoff: all
+	@for config in $(CONFIGS); do \
+	    $(SIGNOFF) run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & \
+	done; wait
 	@status=0; for config in $(CONFIGS); do \
-	    $(SIGNOFF) run $$config 2>&1 | tee build/$$(basename $$config .toml).signoff.log; \
-	    tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	    log=build/$$(basename $$config .toml).signoff.log; \
+	    cat $$log; \
+	    tail -n 1 $$log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
 	done; exit $$status
 
 test: all unit

@@ -8,10 +8,10 @@ the core in the run's netlist, less what the bench's own cells already carry.
 
 import os
 import re
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from wadi.batch import run_deck  # noqa: E402
 from wadi.netlist import net_capacitance  # noqa: E402
 from wadi.stats import bit_of  # noqa: E402
 
@@ -32,9 +32,10 @@ def wire_loads(netlist):
         "cvbc": net_capacitance(text, "wadi_core", f"VBC{ROW}") - ROWS * cell("VBC")
         - net_capacitance(text, "wadi_hdr", "VBC"),
         "cwl": net_capacitance(text, "wadi_core", f"WL{ROW}") - ROWS * cell("WL"),
-        "cbitline": max(net_capacitance(text, "wadi_core", f"BL{COLUMN}"),
-                        net_capacitance(text, "wadi_core", f"BLB{COLUMN}"))
-        - max(cell("BL"), cell("BLB")) - net_capacitance(text, "wadi_blgnd", "BL") + OTHER_DRAINS,
+        "cbl": net_capacitance(text, "wadi_core", f"BL{COLUMN}") - cell("BL")
+        - net_capacitance(text, "wadi_blgnd", "BL") + OTHER_DRAINS,
+        "cblb": net_capacitance(text, "wadi_core", f"BLB{COLUMN}") - cell("BLB")
+        - net_capacitance(text, "wadi_blgnd", "BLB") + OTHER_DRAINS,
     }
     for name, farads in loads.items():
         if farads < -0.1e-15:
@@ -43,7 +44,9 @@ def wire_loads(netlist):
 
 
 def deck(header, netlist, loads):
-    # The second transient runs the same instances, so each keeps its mismatch draw.
+    # The second transient runs the same instances, so each keeps its mismatch draw. A 0.25 ns
+    # largest step halves the run time against 0.1 ns; on one seed at tt it moved the split 1 ns
+    # after release by 5% and kept the bit.
     params = " ".join(f"{name}={farads:.4e}" for name, farads in loads.items())
     return f"""* wadi-print fingerprint, one seed
 .include {header}
@@ -52,13 +55,13 @@ def deck(header, netlist, loads):
 .include {BODY}
 .control
 set num_threads=1
-tran 0.1n 90n
+tran 0.1n 60n 0 0.25n
 echo "corner_done"
 alterparam vdd=1.8
 reset
 set temp=27
 option temp=27
-tran 0.1n 90n
+tran 0.1n 60n 0 0.25n
 echo "nominal_done"
 quit
 .endc
@@ -81,15 +84,9 @@ def measures(log, marker):
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    with open(os.path.join(folder, "fingerprint.sp"), "w") as handle:
-        loads = wire_loads(os.environ["SIGNOFF_NETLIST"])
-        handle.write(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], loads))
-    run = subprocess.run(["ngspice", "-b", "fingerprint.sp"], cwd=folder, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    with open(os.path.join(folder, "fingerprint.log"), "w") as handle:
-        handle.write(log)
-    if run.returncode != 0 or "nominal_done" not in log:
-        raise SystemExit(f"ngspice failed, see {folder}/fingerprint.log")
+    loads = wire_loads(os.environ["SIGNOFF_NETLIST"])
+    text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], loads)
+    log = run_deck(folder, "fingerprint", text, "nominal_done")
 
     corner, rest = log.split("corner_done", 1)
     at_corner = measures(corner + "corner_done", "corner_done")
@@ -101,7 +98,8 @@ def main():
     print(f"bit = {bit}")
     print(f"split_mv = {1000 * (at_corner['q_early'] - at_corner['qb_early']):.3f}")
     print(f"discharged_mv = {1000 * max(at_corner['q_discharged'], at_corner['qb_discharged']):.1f}")
-    print(f"bitline_load_ff = {loads['cbitline'] * 1e15:.3f}")
+    print(f"bl_load_ff = {loads['cbl'] * 1e15:.3f}")
+    print(f"blb_load_ff = {loads['cblb'] * 1e15:.3f}")
     print(f"vbc_load_ff = {loads['cvbc'] * 1e15:.3f}")
 
 

@@ -8,10 +8,10 @@ Prints each node's wiring capacitance (the netlist's capacitors), its total from
 import math
 import os
 import re
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from wadi.batch import run_deck  # noqa: E402
 from wadi.netlist import net_capacitance  # noqa: E402
 
 FREQUENCY = 1e6
@@ -61,14 +61,7 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     with open(netlist) as handle:
         text = handle.read()
-    with open(os.path.join(folder, "symmetry.sp"), "w") as handle:
-        handle.write(deck(os.environ["SIGNOFF_HEADER"], netlist))
-    run = subprocess.run(["ngspice", "-b", "symmetry.sp"], cwd=folder, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    with open(os.path.join(folder, "symmetry.log"), "w") as handle:
-        handle.write(log)
-    if run.returncode != 0 or "symmetry_done" not in log:
-        raise SystemExit(f"ngspice failed, see {folder}/symmetry.log")
+    log = run_deck(folder, "symmetry", deck(os.environ["SIGNOFF_HEADER"], netlist), "symmetry_done")
 
     total_q, total_qb = node_farads(log, "current_q"), node_farads(log, "current_qb")
     print(f"cq_wire_ff = {net_capacitance(text, 'wadi_cell', 'Q') * 1e15:.4f}")

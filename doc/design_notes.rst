@@ -77,10 +77,12 @@ The header fault was first written as ``l=150``, a length typed in nanometres. T
 it (151.5 um long), but ngspice refused the device: the longest pfet_01v8 bin of the kit's combined
 models ends at l = 20.2 um, so the fault would have failed the generation-time row by a crash, which
 is no catch. The fault is now ``l=15``, the length typed in hundredths of a micrometre. The header
-then carries about 1 uA at ss, and the core alone took 296 to 308 ns to regenerate a row on the
+then carries under 1 uA at ss, and the core alone took 296 to 308 ns to regenerate a row on the
 schematic (``signoff sim signoff/wadi_core.toml gentime --corner ss --schematic --samples 2`` on a
-patched copy). The generation-time bench runs for 600 ns, so the slow case still ends inside its
-window and prints its figure.
+patched copy) and 342 to 356 ns on the extracted core (the fault's run in ``signoff run
+signoff/wadi_core.toml``). The generation-time bench runs for 600 ns, so the slow case still ends
+inside its window and prints its figure. Magic's full rules also flag the long header (LU.3, its
+drain more than 15 um from the n-well tap), but the fault is aimed at t_gen.
 
 Cell symmetry read low with a floating node
 -------------------------------------------
@@ -92,3 +94,89 @@ transcapacitances are not reciprocal (the transfer from Q to QB was 5.28 Mohm, f
 5.81 Mohm), so a floating node loads Q and QB unequally. The bench now holds every node, the other
 storage node included, and reads the current of a 1 V AC source on Q, then on QB. That gives 6.61 fF
 and 6.63 fF, 0.24% apart (``signoff sim signoff/wadi_core.toml symmetry``, extracted cell).
+
+Wordline still high at the start of the float
+---------------------------------------------
+
+The initialising write's wordline falls on the same clock edge that raises HDROFF and BLGND, so for
+the decoder's delay the row's wordline is still high while its bitlines are pulled to ground. At ss
+the row's QB nodes dip during the float cycle, the lowest to 141 mV (r5c6, seed 1) and the others
+near 0.3 V, and at tt seed 1 to 364 mV (macro bench on the schematic core with its estimated wire
+loads, one run each). The discharge cycle that follows grounds both nodes of every cell anyway, so
+the dip is harmless, but it is a timing exception, and the timed model must allow it rather than
+flag it as misuse.
+
+Address changes as a write ends
+-------------------------------
+
+Operations now follow each other with no idle cycle, so after a write the next operation's address
+appears on the same edge that lowers WEN and WLEN. The rule that A changes only while WLEN is low
+then holds only up to the decoder's delay. The enable path through the decoder is two stages against
+three or four for the address, so the old wordline falls before any other rises. No unselected
+wordline rose above 9 mV at tt or 5 mV at ss (a checkerboard deck that also saved the 16 wordlines,
+two seeds each, on the schematic core, not kept), and the checkerboard bench reads every row back
+with no error at every corner.
+
+Whole-macro decks and extracted storage nodes
+---------------------------------------------
+
+With the core drawn, the macro bench stopped on ``.ic syntax error`` for ``v(xmacro.xcore.xr0c0.q)``.
+signoff renames a probe of an inner net only below a cell that it supplies, and the whole-macro decks
+reach the core through the level ``wadi_macro``, which it does not list. The extraction is flat and
+names the node ``xr0c0_q``, so these decks now name storage nodes that way, and ``wadi.post`` reads
+such columns under their schematic names.
+
+Crossings of the supply and temperature ranges
+----------------------------------------------
+
+Each block's shortest bench was run once at the crossings that the corners leave out, with
+``make crossings`` (``signoff sim signoff/wadi.toml macro sram gentime snm`` on two seeds and
+``fingerprint`` on 32 seeds, at each crossing's process, supply and temperature). The core, header,
+grounding pair and cell are extracted, the decoder and column periphery schematic, and the read margin
+is the schematic half-cell at the crossing's supply. Every row holds at every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Macro errors
+     - Checkerboard errors
+     - t_gen (ns)
+     - Read SNM, mean - 4 sigma (mV)
+     - HD, 32 seeds
+     - Ones, 32 seeds
+   * - ss, 1.62 V, 85 C
+     - 0
+     - 0
+     - 4.26 to 4.61
+     - 401
+     - 0
+     - 0.500
+   * - ff, 1.62 V, 85 C
+     - 0
+     - 0
+     - 2.99 to 3.03
+     - 345
+     - 0.031
+     - 0.500
+   * - fs, 1.62 V, -40 C (hardest write)
+     - 0
+     - 0
+     - 3.40 to 4.23
+     - 460
+     - 0.031
+     - 0.531
+   * - sf, 1.98 V, -40 C
+     - 0
+     - 0
+     - 3.45 to 3.65
+     - 456
+     - 0
+     - 0.469
+
+An earlier pass on the schematic core (``signoff sim signoff/wadi.toml fingerprint --corner sf --at
+vdd=1.98 --at temp=-40 --samples 32``, before the core was drawn) found 4 flips in 32 seeds at
+sf, 1.98 V, -40 C, a Hamming distance of 0.125 against the limit of 0.12. On 256 seeds the same
+crossing gave 0.035 (same command with ``--samples 256``), so the 32-seed figure was the spread of a
+small sample (one seed more or less moves it by 0.031), not a weakness of the cell, and nothing was
+changed for it. The other three crossings on the schematic gave 0 to 0.0625 on 32 seeds.

@@ -23,10 +23,12 @@ second reading of the plan added the last two rows.
    * - The header width does not set generation time: a minimum header fills the 110 fC of a
        release in 3 to 6 ns at ss, so a width slip never moves t_gen near 40 ns.
      - serious
-     - Expected t_gen is set by the cells' regeneration: 4.7 ns at ss and -40 C in ``signoff run
-       signoff/wadi.toml``, on the schematic. The planted header fault is its length in the wrong
-       unit.
-     - Row t_gen. The header fault is not built yet (listed in ``signoff/pending``).
+     - Expected t_gen is set by the cells' regeneration: 6.9 ns at ss and -40 C on the extracted
+       core (``signoff run signoff/wadi_core.toml``). The planted header fault is its length in the
+       wrong unit, ``l=15`` for 0.15 um, which the layout script draws too.
+     - Row t_gen in both configurations, and the ``[[fault]]`` header_length_unit
+       (``tests/faults/hdr_length.patch``), which fails t_gen on the extracted core (342 to 356 ns
+       in the fault's run under ``signoff run signoff/wadi_core.toml``).
    * - A fault that drops a grounding device is never caught: BL is already at 0 V after the
        initialising write, and the rerun costs 1,280 runs.
      - serious
@@ -37,13 +39,15 @@ second reading of the plan added the last two rows.
      - serious
      - The cell is two half-cells turned 180 degrees about its centre; extracted C(Q) and C(QB) must
        agree within 1%.
-     - Not built yet: the core is not drawn (listed in ``signoff/pending``).
+     - Row cell_symmetry of ``signoff/wadi_core.toml`` (0.24% on the extracted cell), the
+       ``[[fault]]`` cell_mirrored (a half-cell mirrored, failing lvs), and row ones_fraction on the
+       extracted cells.
    * - The skewed corners are named the other way round in this kit, so the hardest write is fs at
        1.62 V and -40 C, which no CI corner holds.
      - serious
      - The write driver and the cell are sized at fs, 1.62 V, -40 C. That case joins the crossing
        runs of the macro and sram benches.
-     - The crossing runs are not done yet (listed in ``signoff/pending``).
+     - ``make crossings``, recorded in the design notes.
    * - CI time is over the 30-minute aim (about 327 CPU-minutes counted at the plan's ceilings).
      - serious
      - A budget of about 210 CPU-minutes: a fingerprint seed from ``.ic``, the checkerboard, the
@@ -58,12 +62,13 @@ second reading of the plan added the last two rows.
    * - A 0.45 to 0.55 band for the fraction of ones lies inside the seed noise (sigma 0.031 for 256
        unbiased bits).
      - minor
-     - The target is a systematic bias within 0.02, to be checked on a larger seed set outside CI.
-     - Not built yet (listed in ``signoff/pending``).
+     - The target is a systematic bias within 0.02, checked on a larger seed set outside CI.
+     - ``make ones-bias`` (2,048 seeds apart from CI's), recorded in the design notes.
    * - The core area target of the plan was already spent by 18 x 18 slots, headers and pairs.
      - minor
      - Target 4,500 um2.
-     - Not built yet: area comes from the drawn core.
+     - The drawn core is 4,068 um2 without the dummy ring (signoff's ``wadi_core.area_um2``). The
+       ring is not drawn yet and stands in ``signoff/pending``.
    * - A minimum nfet_01v8 has 55 mV of threshold sigma against 21 mV for a minimum pfet_01v8, so the
        decision is not chiefly the loads unless the pull-downs are wide.
      - minor
@@ -73,8 +78,8 @@ second reading of the plan added the last two rows.
      - Rows hd_within and snm_read.
    * - The core's kind-analog configuration would have no locked limits of its own.
      - minor
-     - Its limits file is locked when the core's drawing starts.
-     - Not built yet.
+     - Its limits file was locked when the core's drawing started.
+     - ``signoff/wadi_core.toml`` includes it, and ``signoff lock`` passes.
    * - The whole-circuit function row passes when the low-and-low write does nothing: with BLGND
        misconnected, the row keeps its zeros and the read matches them.
      - serious

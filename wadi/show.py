@@ -15,14 +15,15 @@ def main(argv):
     path = os.path.join(argv[1], "post.log")
     with open(path) as handle:
         found = figures(handle.read())
-    missing = {"row_word", "fp_errors", "undischarged_nodes"} - set(found)
+    missing = {"row_word", "fp_errors", "undischarged_nodes", "disturbed_cells"} - set(found)
     if missing:
         raise SystemExit(f"{path}: no {', '.join(sorted(missing))}")
     word = int(found["row_word"])
     print(f"row bits, column 15 to 0: {word:016b}")
     matched = found["fp_errors"] == 0
-    print(f"read equals the settled cells: {'yes' if matched else 'no'} "
-          f"({int(found['fp_errors'])} errors, {int(found['undischarged_nodes'])} nodes not discharged)")
+    print(f"read equals the settled cells and the other rows kept their data: {'yes' if matched else 'no'} "
+          f"({int(found['fp_errors'])} errors, {int(found['undischarged_nodes'])} nodes not discharged, "
+          f"{int(found['disturbed_cells'])} cells of other rows disturbed)")
     return 0 if matched else 1
 
 

@@ -36,7 +36,7 @@ not trimmed.
 
 | Pin | Active | Effect |
 | --- | --- | --- |
-| A3..A0 | | row address, changed only while WLEN and HDROFF are low |
+| A3..A0 | | row address, changed only while HDROFF is low and, up to the decoder's delay, while WLEN is low |
 | WLEN | high | wordline of row A |
 | HDROFF | high | header of row A off, so its VBC floats |
 | BLGND | high | every bitline pair grounded |
@@ -56,53 +56,72 @@ The sequencer `rtl/wadi_seq.sv` runs at 100 MHz. A regeneration takes 14 cycles:
 | read | WLEN, then SAEN (Q captured at its end) | 2 |
 
 A write is a precharge cycle and a WEN and WLEN cycle. A read is a precharge cycle, a WLEN cycle and
-a SAEN cycle.
+a SAEN cycle. The sequencer takes a new start in the last cycle of an operation, so operations follow
+each other with no idle cycle, and 16 writes and 16 reads take 80 cycles.
 
 ## Results
 
-Every figure below is from the schematic: ngspice on the hand-written blocks with estimated wire
-loads, as run by `signoff run signoff/wadi.toml` (its report is `build/signoff/wadi/report.json`). No
-block is drawn yet, so nothing here is from an extracted layout. Mismatch rows use the kit's mismatch
-models with fixed seeds 1 to N, the same at every corner. Transient runs carry no device noise, so the
-Hamming distance covers supply and temperature only.
+The core (the 16 x 16 array with its row headers and column grounding pairs) is drawn in Magic from
+the kit's device generators by the scripts in `layout/`, and every bench below that simulates a cell,
+a header, a grounding pair or the core uses their extraction (capacitance only). The decoder, the
+column periphery and the sense amplifiers are still schematic, with estimated wire loads. The read
+margin is taken on the schematic half-cell, as the specification asks. Figures come from
+`signoff run signoff/wadi.toml` and `signoff run signoff/wadi_core.toml` (reports in
+`build/signoff/wadi/report.json` and `build/signoff/wadi_core/report.json`) in the run named in
+`doc/design_notes.rst`. Mismatch rows use the kit's mismatch models with fixed seeds 1 to N, the same
+at every corner. Transient runs carry no device noise, so the Hamming distance covers supply and
+temperature only. Each corner's bits are compared with the same process at 1.8 V and 27 C, so at tt,
+which is itself 1.8 V and 27 C, the bits are compared with themselves and the distance is 0 by
+construction.
 
-| Row | Limit | tt | ss | ff | sf | fs |
-| --- | --- | --- | --- | --- | --- | --- |
-| Read bits unlike the settled cells, whole macro (2 seeds) | 0 | 0 | 0 | 0 | 0 | 0 |
-| Within-class fractional HD, 256 seeds | at most 12% (stretch 6%) | 0 | 2.7% | 2.3% | 0.8% | 0.8% |
-| Fraction of ones, 256 seeds | 0.40 to 0.60 | 0.512 | 0.504 | 0.492 | 0.500 | 0.512 |
-| Generation time, ss at -40 C and 85 C (2 seeds) | at most 40 ns | | 4.7 ns (-40 C), 3.6 ns (85 C) | | | |
-| Energy per generated and read bit (2 seeds) | at most 1 pJ | 0.33 pJ | | | | |
-| Checkerboard bits in error, all 16 rows (2 seeds) | 0 | 0 | 0 | 0 | 0 | 0 |
-| Read SNM at 1.62 V, mean minus 4 sigma, 200 cells (worse of 2 seeds) | at least 50 mV (stretch 80 mV) | 393 mV | 435 mV | 345 mV | 320 mV | 460 mV |
+| Row | Limit | Netlist | tt | ss | ff | sf | fs |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| Read bits unlike the settled cells, other rows disturbed, whole macro (2 seeds) | 0 | extracted core, schematic periphery | 0 | 0 | 0 | 0 | 0 |
+| Within-class fractional HD, 256 seeds | at most 12% (stretch 6%) | extracted cell and loads | @HD_tt@ | @HD_ss@ | @HD_ff@ | @HD_sf@ | @HD_fs@ |
+| Fraction of ones, 256 seeds | 0.40 to 0.60 | extracted cell and loads | @ONES_tt@ | @ONES_ss@ | @ONES_ff@ | @ONES_sf@ | @ONES_fs@ |
+| Generation time, ss at -40 C and 85 C (2 seeds) | at most 40 ns | extracted core | | 6.9 ns (-40 C), 4.6 ns (85 C) | | | |
+| Energy per generated and read bit (2 seeds) | at most 1 pJ | extracted core, schematic periphery | 0.32 pJ | | | | |
+| Checkerboard bits in error, all 16 rows (2 seeds) | 0 | extracted core, schematic periphery | 0 | 0 | 0 | 0 | 0 |
+| Read SNM at 1.62 V, mean minus 4 sigma, 200 cells (worse of 2 seeds) | at least 50 mV (stretch 80 mV) | schematic | 393 mV | 435 mV | 345 mV | 320 mV | 460 mV |
+| C(Q) against C(QB) of the cell, all nodes held at 0 V | within 1% | extracted cell | 0.24% | | | | |
 
-The timed model, the sequencer's own bench and its flow through OpenROAD are not built yet, so their
-rows stand in `signoff/pending` and the verdict is SIGNOFF OPEN.
+The drawn cell is 6.68 um by 2.11 um on its pitch (14.1 um2; signoff's `wadi_cell.area_um2` of
+15.97 um2 includes the n-well's overhang), and the core is 109.8 um by 37.0 um, 4,068 um2
+(`wadi_core.area_um2`). The ring of dummy cells around the array is not drawn yet. The timed model,
+the sequencer's own bench and its flow through OpenROAD are not built yet either, so their rows stand
+in `signoff/pending` and the verdict of `signoff/wadi.toml` is SIGNOFF OPEN. `signoff/wadi_core.toml`
+ends SIGNOFF PASS.
 
 The benches are single-threaded. Measured CPU time for one run on one core (from `signoff sim` at the
-corner named):
+corner named, on the extracted core):
 
 | Bench | What it simulates | One run |
 | --- | --- | --- |
-| macro | whole macro, one regeneration and read, 175 ns (tt) | 2.3 min |
-| sram | whole macro, checkerboard written to and read from all rows, 1.14 us (tt) | 11 min |
-| fingerprint | one row of 16 cells with their grounding pairs, at the corner and at 1.8 V, 27 C (ss) | 1.9 s |
-| gentime | core and decoder, one regeneration, 100 ns (ss) | 1.4 min |
-| snm | 200 cells in one DC sweep (tt) | 14 s |
+| macro | whole macro, one regeneration and read, 175 ns (tt) | 1.4 min |
+| sram | whole macro, checkerboard written to and read from all rows back to back, 830 ns (tt) | 8.5 min |
+| fingerprint | one row of 16 cells with their grounding pairs, at the corner and at 1.8 V, 27 C (tt) | 2.0 s |
+| gentime | core alone, one row regenerated from driven BCSW and WL, 600 ns (ss) | 1.8 min |
+| snm | 200 cells in one DC sweep (tt) | 12 s |
+| symmetry | the cell's Q and QB capacitance, two small-signal runs | 1 s |
 
-The checkerboard bench is over the plan's 5 minutes a run, and a whole `signoff run` took 36 minutes
-on 8 cores (204 CPU-minutes), over the 30-minute aim.
+The checkerboard bench is over the plan's 5 minutes a run. On the schematic core it took 4.1 minutes,
+and the extracted core has a third more transistors (each pull-down is drawn as two fingers) and
+6,700 extracted capacitors. @CI_TIME@
 
 ## Use
 
     make fingerprint    # regenerate row 5 on the whole circuit at typical (first seed), print its bits
     make test           # unit tests, then signoff on every configuration, then the pending list
+    make crossings      # each block's shortest bench at the crossings of supply and temperature
+    make ones-bias      # fraction of ones over 2,048 seeds drawn apart from CI's, with its interval
 
-`make` alone builds the generated netlists, the generated decks and the co-simulated logic from source.
+`make` alone builds the generated netlists, the generated decks, the co-simulated logic and the
+drawn layouts from source. The last two targets run outside CI, and their results are recorded in
+`doc/design_notes.rst`.
 
 The project needs `signoff`, the sign-off tool installed on these machines, as well as ngspice with
-XSPICE and d_cosim, Icarus Verilog, Tcl and Python 3 with NumPy and pytest, and the SKY130 kit under
-`$PDK_ROOT`. `signoff run` prints a verdict on its last line, and only SIGNOFF PASS is signed off.
+XSPICE and d_cosim, Icarus Verilog, Magic, Netgen and KLayout, Tcl and Python 3 with NumPy and
+pytest, and the SKY130 kit under `$PDK_ROOT`. `signoff run` prints a verdict on its last line, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which `make test` prints.
 
 ## Layout of the project
@@ -110,10 +129,11 @@ SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, whic
 | Folder | Contents |
 | --- | --- |
 | `cells/` | one block a file, hand-written SPICE, and `levels.tcl`, which types out `wadi_core` and `wadi_macro` |
+| `layout/` | Magic Tcl scripts that draw `wadi_cell`, `wadi_hdr` and `wadi_blgnd` from the kit's device generators and tile them into `wadi_core` |
 | `benches/` | ngspice testbenches; `*.tcl` type out the regular ones beside their output |
 | `benches/hdl/`, `benches/include/` | the logic that drives the whole-macro benches through d_cosim, and its pin buffers |
 | `rtl/` | the sequencer |
 | `wadi/` | Python: Hamming distance, fraction of ones and the bench measurements |
-| `signoff/` | the sign-off configuration, its locked limits and the pending list |
+| `signoff/` | the sign-off configurations (`wadi.toml` for the macro, `wadi_core.toml` for the drawn core), their locked limits and the pending list |
 | `tests/` | unit tests, with their inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | design review table and design notes |
