@@ -78,12 +78,19 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration is run whole, side by side, and a failed one fails the target after all have run.
+# Memory bounds how many runs go at once: a whole-macro run on the extracted core holds about 2.7 GB
+# and a core run about 1.7 GB, so the macro's configuration takes six cores and the core's two.
+SIGNOFF_LOGS := $(CONFIGS:signoff/%.toml=build/%.signoff.log)
+JOBS_wadi := 6
+JOBS_wadi_core := 2
+
+build/%.signoff.log: FORCE
+	@mkdir -p $(@D)
+	-$(SIGNOFF) run -j $(or $(JOBS_$*),2) signoff/$*.toml > $@ 2>&1
+
 signoff: all
-	@for config in $(CONFIGS); do \
-	    $(SIGNOFF) run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & \
-	done; wait
-	@status=0; for config in $(CONFIGS); do \
-	    log=build/$$(basename $$config .toml).signoff.log; \
+	@$(MAKE) --no-print-directory -j 2 $(SIGNOFF_LOGS)
+	@status=0; for log in $(SIGNOFF_LOGS); do \
 	    cat $$log; \
 	    tail -n 1 $$log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
 	done; exit $$status

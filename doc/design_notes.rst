@@ -180,3 +180,14 @@ sf, 1.98 V, -40 C, a Hamming distance of 0.125 against the limit of 0.12. On 256
 crossing gave 0.035 (same command with ``--samples 256``), so the 32-seed figure was the spread of a
 small sample (one seed more or less moves it by 0.031), not a weakness of the cell, and nothing was
 changed for it. The other three crossings on the schematic gave 0 to 0.0625 on 32 seeds.
+
+Checkerboard bench slower on the extracted core
+-----------------------------------------------
+
+Back-to-back operations (80 cycles in place of 112) and KLU brought one checkerboard run to
+4.1 CPU-minutes at tt on the schematic core, from 11 (``signoff sim signoff/wadi.toml sram --corner
+tt``). On the extracted core the same run takes 8.5 CPU-minutes, over the aim of 5. The extracted core
+has 2,096 transistors where the schematic has 1,584, because each pull-down is drawn as two fingers,
+and 6,700 capacitors, most of them couplings. A tolerance of ``reltol=2e-3`` gained only 14% on a
+250 ns cut of the run, and gear integration lost 9%, so neither was kept. The miss stands in
+``signoff/pending``.

@@ -105,8 +105,8 @@ corner named, on the extracted core):
 | symmetry | the cell's Q and QB capacitance, two small-signal runs | 1 s |
 
 The checkerboard bench is over the plan's 5 minutes a run. On the schematic core it took 4.1 minutes,
-and the extracted core has a third more transistors (each pull-down is drawn as two fingers) and
-6,700 extracted capacitors. @CI_TIME@
+and the extracted core has 2,096 transistors against 1,584 (each pull-down is drawn as two fingers)
+and 6,700 extracted capacitors. @CI_TIME@
 
 ## Use
 
