@@ -191,3 +191,29 @@ has 2,096 transistors where the schematic has 1,584, because each pull-down is d
 and 6,700 capacitors, most of them couplings. A tolerance of ``reltol=2e-3`` gained only 14% on a
 250 ns cut of the run, and gear integration lost 9%, so neither was kept. The miss stands in
 ``signoff/pending``.
+
+Out of memory with both configurations side by side
+---------------------------------------------------
+
+The first CI run with both configurations started together ended SIGNOFF FAIL: four macro runs at ss
+were killed by the kernel's out-of-memory handler (``ngspice: exit code -9``). One ngspice run of the
+macro on the extracted core holds 2.7 GB and one run of the core alone 1.7 GB (maximum resident set
+from ``/usr/bin/time -v``), mostly in the instances of the kit's device subcircuits, so eight macro
+runs beside the core's configuration went past the machine's 24 GB. The macro's configuration now
+runs on six cores and the core's on two.
+
+Fraction of ones on 2,048 seeds
+-------------------------------
+
+``make ones-bias`` ran the fingerprint bench at tt on the extracted cell and loads over 2,048 seeds
+drawn apart from CI's (``signoff sim signoff/wadi.toml fingerprint --corner tt --samples 2048 --seed
+20261224``, then ``python3 -m wadi.bias``). With each bitline on its own extracted load (BL 16.0 fF,
+BLB 16.5 fF with the other rows' drains) it gave 0.4893 ones, with a 95% Wilson interval of 0.4676 to
+0.5109. An earlier run with both bitlines on the larger load gave 0.4883 (0.4667 to 0.5099).
+
+The point estimate is 0.011 below one half, within the 0.02 that the design targets, and the interval
+holds 0.5, so these seeds show no systematic bias. The interval still reaches below 0.48, so they
+cannot rule out a bias of up to 0.032 towards zeros. The known asymmetries are small: the extracted
+cell's Q and QB agree within 0.24% (row cell_symmetry), the cell's only unsymmetric metal is the three
+short links to its VDD and VSS rails, and BLB carries 4% more extracted capacitance than BL in the
+core, which acts only through the access devices, off during the release.

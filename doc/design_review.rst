@@ -52,7 +52,9 @@ second reading of the plan added the last two rows.
      - serious
      - A budget of about 210 CPU-minutes: a fingerprint seed from ``.ic``, the checkerboard, the
        model in 3 minutes, faults aimed at short rows.
-     - The measured times per run in the README.
+     - The measured times per run in the README. The last ``.ci/run`` on a clean clone (commit
+       0c40800) took 31 minutes on 8 cores, 169 CPU-minutes, one minute over the aim; the miss
+       stands in ``signoff/pending``.
    * - With their bitlines left high, the other 15 cells of the row in the fingerprint bench are read
        when WL rises, hold VBC near 1 V, and the seeded cell's bit comes from another mechanism.
      - minor

@@ -67,8 +67,8 @@ a header, a grounding pair or the core uses their extraction (capacitance only).
 column periphery and the sense amplifiers are still schematic, with estimated wire loads. The read
 margin is taken on the schematic half-cell, as the specification asks. Figures come from
 `signoff run signoff/wadi.toml` and `signoff run signoff/wadi_core.toml` (reports in
-`build/signoff/wadi/report.json` and `build/signoff/wadi_core/report.json`) in the run named in
-`doc/design_notes.rst`. Mismatch rows use the kit's mismatch models with fixed seeds 1 to N, the same
+`build/signoff/wadi/report.json` and `build/signoff/wadi_core/report.json`), as run by `.ci/run` on a
+clean clone of commit 0c40800. Mismatch rows use the kit's mismatch models with fixed seeds 1 to N, the same
 at every corner. Transient runs carry no device noise, so the Hamming distance covers supply and
 temperature only. Each corner's bits are compared with the same process at 1.8 V and 27 C, so at tt,
 which is itself 1.8 V and 27 C, the bits are compared with themselves and the distance is 0 by
@@ -77,8 +77,8 @@ construction.
 | Row | Limit | Netlist | tt | ss | ff | sf | fs |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | Read bits unlike the settled cells, other rows disturbed, whole macro (2 seeds) | 0 | extracted core, schematic periphery | 0 | 0 | 0 | 0 | 0 |
-| Within-class fractional HD, 256 seeds | at most 12% (stretch 6%) | extracted cell and loads | @HD_tt@ | @HD_ss@ | @HD_ff@ | @HD_sf@ | @HD_fs@ |
-| Fraction of ones, 256 seeds | 0.40 to 0.60 | extracted cell and loads | @ONES_tt@ | @ONES_ss@ | @ONES_ff@ | @ONES_sf@ | @ONES_fs@ |
+| Within-class fractional HD, 256 seeds | at most 12% (stretch 6%) | extracted cell and loads | 0 (tt against itself) | 2.3% | 0.8% | 0.4% | 2.0% |
+| Fraction of ones, 256 seeds | 0.40 to 0.60 | extracted cell and loads | 0.465 | 0.484 | 0.473 | 0.473 | 0.477 |
 | Generation time, ss at -40 C and 85 C (2 seeds) | at most 40 ns | extracted core | | 6.9 ns (-40 C), 4.6 ns (85 C) | | | |
 | Energy per generated and read bit (2 seeds) | at most 1 pJ | extracted core, schematic periphery | 0.32 pJ | | | | |
 | Checkerboard bits in error, all 16 rows (2 seeds) | 0 | extracted core, schematic periphery | 0 | 0 | 0 | 0 | 0 |
@@ -106,7 +106,8 @@ corner named, on the extracted core):
 
 The checkerboard bench is over the plan's 5 minutes a run. On the schematic core it took 4.1 minutes,
 and the extracted core has 2,096 transistors against 1,584 (each pull-down is drawn as two fingers)
-and 6,700 extracted capacitors. @CI_TIME@
+and 6,700 extracted capacitors. That whole `.ci/run`, both configurations side by side,
+took 31 minutes on 8 cores (169 CPU-minutes), a minute over the 30-minute aim.
 
 ## Use
 
