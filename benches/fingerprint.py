@@ -7,11 +7,10 @@ the core in the run's netlist, less what the bench's own cells already carry.
 """
 
 import os
-import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from wadi.batch import run_deck  # noqa: E402
+from wadi.batch import printed, run_deck  # noqa: E402
 from wadi.netlist import net_capacitance  # noqa: E402
 from wadi.stats import bit_of  # noqa: E402
 
@@ -70,15 +69,9 @@ quit
 
 
 def measures(log, marker):
-    """The measures printed before a marker line, by name; every one must be there once."""
+    """The measures printed before a marker line, by name; each must be there exactly once."""
     part = log.split(marker)[0]
-    found = {}
-    for name in MEASURES:
-        values = re.findall(rf"^{name}\s*=\s*([-+0-9.eE]+)", part, re.MULTILINE)
-        if not values:
-            raise SystemExit(f"measure {name} missing before {marker}")
-        found[name] = float(values[-1])
-    return found
+    return {name: printed(part, name) for name in MEASURES}
 
 
 def main():

@@ -7,11 +7,10 @@ Prints each node's wiring capacitance (the netlist's capacitors), its total from
 
 import math
 import os
-import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from wadi.batch import run_deck  # noqa: E402
+from wadi.batch import printed, run_deck  # noqa: E402
 from wadi.netlist import net_capacitance  # noqa: E402
 
 FREQUENCY = 1e6
@@ -50,10 +49,7 @@ quit
 
 
 def node_farads(log, source):
-    found = re.findall(rf"^{source}\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
-    if len(found) != 1:
-        raise SystemExit(f"no single reading of {source}")
-    return float(found[0]) / (2 * math.pi * FREQUENCY)
+    return printed(log, source) / (2 * math.pi * FREQUENCY)
 
 
 def main():

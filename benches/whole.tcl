@@ -8,24 +8,24 @@ set here [file dirname [info script]]
 # Regeneration of one row, then a checkerboard written to and read from every row.
 set bench(macro,title) "whole macro regenerates row 5 by the low-and-low write and reads it"
 set bench(macro,stop) 175n
+set bench(macro,largest_step) 1n
+set bench(macro,options) ""
+set bench(macro,trtol) ""
 set bench(sram,title) "whole macro writes a checkerboard to every row and reads it back"
 set bench(sram,stop) 830n
 set regenerated 5
 
-# Continued lines keep every card under 100 characters.
-proc card {words} {
-    set lines {}
-    set line ""
-    foreach word $words {
-        if {[string length $line] + [string length $word] > 95} {
-            lappend lines $line
-            set line "+"
-        }
-        append line [expr {$line eq "" ? "" : " "}] $word
-    }
-    lappend lines $line
-    return [join $lines \n]
-}
+# The checkerboard deck takes looser time steps to stay under 5 CPU-minutes, since it only has to
+# get every bit right; at tt its checkerboard energy moved by 0.3% against ngspice's settings.
+# ngspice drops trtol from 7 to 1 for the whole circuit once it holds an XSPICE device, and here
+# those are only the bridges and the co-simulated driver, so xtrtol sets 7 back. The macro deck
+# keeps ngspice's settings, because its bits come out of a race of a few tens of millivolts. With
+# trtol 7 one cell of seed 2 settles the other way, and a run at reltol=1e-4 agrees with trtol 1.
+set bench(sram,largest_step) 5n
+set bench(sram,options) "chgtol=1e-13"
+set bench(sram,trtol) 7
+
+source [file join $here .. cells card.tcl]
 
 proc indexed {pattern count} {
     set names {}
@@ -92,9 +92,15 @@ foreach name {macro sram} {
         set saved [concat $saved v(done) [indexed v(err@) 9]]
     }
     puts $out [card [concat .save $saved $others]]
-    puts $out ".tran 0.1n $bench($name,stop) 0 1n"
+    if {$bench($name,options) ne ""} {
+        puts $out ".option $bench($name,options)"
+    }
+    puts $out ".tran 0.1n $bench($name,stop) 0 $bench($name,largest_step)"
     puts $out ".control"
     puts $out "set num_threads=1"
+    if {$bench($name,trtol) ne ""} {
+        puts $out "set xtrtol=$bench($name,trtol)"
+    }
     puts $out "set wr_singlescale"
     puts $out "set wr_vecnames"
     puts $out "run"

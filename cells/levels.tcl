@@ -13,20 +13,7 @@ proc range {prefix count} {
     return $names
 }
 
-# Continued lines keep every card under 100 characters.
-proc card {words} {
-    set lines {}
-    set line ""
-    foreach word $words {
-        if {[string length $line] + [string length $word] > 95} {
-            lappend lines $line
-            set line "+"
-        }
-        append line [expr {$line eq "" ? "" : " "}] $word
-    }
-    lappend lines $line
-    return [join $lines \n]
-}
+source [file join $here card.tcl]
 
 set out [open [file join $here wadi_core.spice] w]
 puts $out "* wadi_core: array, row headers and column grounding pairs; its wire loads come from extraction"

@@ -1,6 +1,6 @@
 import pytest
 
-from wadi.stats import bit_of, hamming_fraction, ones_fraction
+from wadi.stats import bit_of, bit_or_none, hamming_fraction, ones_fraction
 
 
 def test_hamming_fraction_counts_differences():
@@ -32,3 +32,9 @@ def test_bit_follows_the_higher_node():
     assert bit_of(0.01, 1.79, 1.8) == 0
     with pytest.raises(ValueError):
         bit_of(0.9, 0.8, 1.8)
+
+
+def test_bit_or_none_gives_none_for_an_unresolved_cell():
+    assert bit_or_none(1.75, 0.01, 1.8) == 1
+    assert bit_or_none(0.01, 1.75, 1.8) == 0
+    assert bit_or_none(0.9, 0.9, 1.8) is None

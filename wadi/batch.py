@@ -1,6 +1,7 @@
 """One ngspice batch run of a command bench's own deck."""
 
 import os
+import re
 import subprocess
 
 
@@ -18,3 +19,11 @@ def run_deck(folder, name, text, marker):
     if run.returncode != 0 or marker not in log:
         raise SystemExit(f"ngspice failed, see {folder}/{name}.log")
     return log
+
+
+def printed(log, name):
+    """The one value that a deck printed as NAME = VALUE; none, or more than one, fails the bench."""
+    values = re.findall(rf"^{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
+    if len(values) != 1:
+        raise SystemExit(f"expected one value of {name}, found {len(values)}")
+    return float(values[0])

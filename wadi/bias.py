@@ -27,7 +27,7 @@ def bit_of_run(folder):
     """The bit that one fingerprint run printed; a run that printed none, or two, is an error."""
     path = os.path.join(folder, "command.log")
     with open(path) as handle:
-        found = re.findall(r"^bit = (\S+)\s*$", handle.read(), re.MULTILINE)
+        found = re.findall(r"^bit = (\S+)$", handle.read(), re.MULTILINE)
     if len(found) != 1 or found[0] not in ("0", "1"):
         raise ValueError(f"{path}: no single bit printed")
     return int(found[0])

@@ -29,3 +29,11 @@ def bit_of(q_volts, qb_volts, vdd):
     if min(q_volts, qb_volts) > 0.1 * vdd or max(q_volts, qb_volts) < 0.9 * vdd:
         raise ValueError(f"cell not resolved: Q {q_volts:.3f} V, QB {qb_volts:.3f} V")
     return 1 if q_volts > qb_volts else 0
+
+
+def bit_or_none(q_volts, qb_volts, vdd):
+    """The stored bit, or None for a cell not resolved (which then counts as an error)."""
+    try:
+        return bit_of(q_volts, qb_volts, vdd)
+    except ValueError:
+        return None
