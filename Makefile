@@ -4,20 +4,21 @@ TCLSH ?= tclsh
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists benches layout fingerprint crossings ones-bias test unit signoff clean
-all: netlists benches vvp layout
+.PHONY: all netlists benches layout fingerprint crossings ones-bias model-bits plots test unit signoff clean
+all: netlists benches vvp tb layout
 
 include rtl/build.mk
+include tb/build.mk
 
 netlists: cells/wadi_core.spice cells/wadi_macro.spice
 
 # Generated files are committed beside their scripts, and typed out again on every build.
-cells/wadi_core.spice cells/wadi_macro.spice &: cells/levels.tcl FORCE
+cells/wadi_core.spice cells/wadi_macro.spice &: cells/levels.tcl cells/card.tcl FORCE
 	$(TCLSH) cells/levels.tcl
 
 benches: benches/snm.sp benches/gentime.sp benches/macro.sp benches/sram.sp
 
-benches/macro.sp benches/sram.sp &: benches/whole.tcl FORCE
+benches/macro.sp benches/sram.sp &: benches/whole.tcl cells/card.tcl FORCE
 	$(TCLSH) benches/whole.tcl
 
 benches/%.sp: benches/%.tcl FORCE
@@ -73,6 +74,21 @@ ones-bias: all
 	$(SIGNOFF) sim signoff/wadi.toml fingerprint --corner tt --samples 2048 --seed $(ONES_SEED) -j 8 \
 	    --out build/ones-bias > build/ones-bias.log 2>&1
 	$(PYTHON) -m wadi.bias build/ones-bias/spec/fingerprint
+
+# The timed model's fingerprint at each corner: the fingerprint bench on seeds 1 to 256, the bit of
+# seed 16 r + c + 1 in row r, column c (outside CI; the files are committed beside wadi/model.py)
+MODEL_CORNERS := tt ss ff sf fs
+model-bits: all
+	$(SIGNOFF) sim signoff/wadi.toml fingerprint --corner tt,ss,ff,sf,fs \
+	    --samples 256 -j 8 --out build/model-bits > build/model-bits.log 2>&1
+	for corner in $(MODEL_CORNERS); do \
+	    $(PYTHON) -m wadi.model build/model-bits/spec/fingerprint $$corner model/fingerprint_$$corner.txt; \
+	done
+
+# Datasheet plots and results table from the last signoff runs (outside CI; name the run)
+PLOT_RUN ?= the last signoff run of both configurations
+plots: layout
+	$(PYTHON) doc/plots.py "$(PLOT_RUN)" build/signoff/wadi build/signoff/wadi_core build/layout doc/img
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -186,11 +186,23 @@ Checkerboard bench slower on the extracted core
 
 Back-to-back operations (80 cycles in place of 112) and KLU brought one checkerboard run to
 4.1 CPU-minutes at tt on the schematic core, from 11 (``signoff sim signoff/wadi.toml sram --corner
-tt``). On the extracted core the same run takes 8.5 CPU-minutes, over the aim of 5. The extracted core
-has 2,096 transistors where the schematic has 1,584, because each pull-down is drawn as two fingers,
-and 6,700 capacitors, most of them couplings. A tolerance of ``reltol=2e-3`` gained only 14% on a
-250 ns cut of the run, and gear integration lost 9%, so neither was kept. The miss stands in
-``signoff/pending``.
+tt``). On the extracted core the same run took 7.9 to 8.5 CPU-minutes, over the aim of 5. The
+extracted core has 2,096 transistors where the schematic has 1,584, because each pull-down is drawn
+as two fingers, and 6,700 capacitors, most of them couplings.
+
+ngspice's statistics showed where the time went: 6,511 timepoints with 944 rejected and 24,605
+Newton iterations, 70% of the transient in device evaluation, and about two thirds of the
+timepoints in the restarts after clock and bridge edges. ngspice also lowers trtol from 7 to 1 for
+the whole circuit once it holds an XSPICE device, and here those are only the bridges and the
+co-simulated driver. The checkerboard deck now sets ``xtrtol`` back to 7, loosens ``chgtol`` to
+1e-13 and takes a largest step of 5 ns between edges. One run then took 4.8 CPU-minutes at tt
+(``signoff sim signoff/wadi.toml sram --corner tt --samples 2``, on a machine that other runs were
+loading) with no bit in error at tt or ss and the checkerboard energy within 0.3% of the old deck's.
+Adding ``reltol=2e-3`` gave 4.45 minutes but moved the write and read energies by 2 to 5% against a
+run at ``reltol=1e-4``, so it was not kept. The macro deck keeps ngspice's settings: with trtol 7
+one cell of seed 2 settles the other way (row word 31330 against 31328, which the run at
+``reltol=1e-4`` also gives). Gear integration (energy up 10%), ``bypass=1`` and ``minbreak`` were
+tried and dropped.
 
 Out of memory with both configurations side by side
 ---------------------------------------------------
@@ -217,3 +229,48 @@ cannot rule out a bias of up to 0.032 towards zeros. The known asymmetries are s
 cell's Q and QB agree within 0.24% (row cell_symmetry), the cell's only unsymmetric metal is the three
 short links to its VDD and VSS rails, and BLB carries 4% more extracted capacitance than BL in the
 core, which acts only through the access devices, off during the release.
+
+Model's generation time short at ss on its first tail fit
+---------------------------------------------------------
+
+The timed model takes a row's generation time as the header charging VBC, the lag of an ordinary
+cell behind it, and a tail of regeneration time constants for the row's most balanced cell. The
+first model bench fitted the time constant to the slowest 8 of 64 cells (four rows of the
+fingerprint circuit), and at ss, 1.62 V, -40 C gave 5.86 ns against 6.90 ns on the extracted core at
+seed 1, 15.1% short of the transistors against the limit of 15 (seed 2 was 2.8% off; ``signoff sim
+signoff/wadi.toml model --corner ss --samples 2``). With 128 cells (eight rows) and a fit over the
+slowest 16 the same command gave 4.3% and 4.4%, and the other corners 0.2% to 6.1%. The 6.1% is
+sf at seed 1, over the 5% that we aim for and within the limit of 15%.
+
+The fit is the weak part. The time constant at ss came out at 0.47 and 0.45 ns on the two seeds with
+64 cells, and at 0.48 and 0.73 ns with 128, and the core's own rows spread widely at ss: seeds 1 to 8
+gave 5.15 to 7.15 ns (mean 6.07, sigma 0.78; ``signoff sim`` of the generation-time deck on the
+extracted core). The model gives the mean row, so a row with an unusually balanced cell (seed 5's
+took 7.15 ns) can be more than 15% slower than the model. Seeds 1 and 2, which CI runs, now fall
+inside. Eight rows of the fingerprint circuit at the same corner gave a mean of 5.63 ns against the core's 6.07, a difference
+within their spread (t of about 1.4), so the block rows and the core were not found to differ.
+
+Model bench probes in a command bench
+-------------------------------------
+
+The model bench runs the core's generation-time deck itself, and ngspice stopped on ``.ic syntax
+error``: signoff maps a schematic probe (``xcore.xr5c3.q``) to the extracted net only in the decks it
+runs. The bench now writes the extracted names (``xcore.xr5c3_q``) into its copy of the deck.
+
+The sequencer's bench runs without mismatch
+-------------------------------------------
+
+The sequencer's bench has no corner, and signoff then runs it with the mismatch models off. The block
+decks that give the model its figures still run, but every cell of the row decks is then alike, so
+the fitted regeneration time constant comes out as 0. The model takes 0 as a row with no tail and
+refuses only a negative figure.
+
+Flow failed under make -j
+-------------------------
+
+The flow bench passed under ``signoff sim`` but failed in CI with ``No rule to make target
+2_1_floorplan.sdc`` before synthesis had run. CI starts both configurations from ``make -j 2``, and
+the flow's own make inherited its job server through ``MAKEFLAGS`` and ran the flow's steps out of
+order. The same script under ``make -j 2`` failed the same way by hand and passed once
+``flow/flow.tcl`` cleared ``MAKEFLAGS``, ``MFLAGS``, ``MAKELEVEL`` and ``MAKEOVERRIDES`` before starting
+the flow.

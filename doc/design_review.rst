@@ -28,7 +28,11 @@ second reading of the plan added the last two rows.
        wrong unit, ``l=15`` for 0.15 um, which the layout script draws too.
      - Row t_gen in both configurations, and the ``[[fault]]`` header_length_unit
        (``tests/faults/hdr_length.patch``), which fails t_gen on the extracted core (342 to 356 ns
-       in the fault's run under ``signoff run signoff/wadi_core.toml``).
+       in the fault's run under ``signoff run signoff/wadi_core.toml``). The model moves with the
+       transistors: with the patch on a copy, ``signoff sim signoff/wadi.toml model --corner ss
+       --samples 2`` gave a model generation time of 354.8 and 355.4 ns against 355.2 and 356.4 ns
+       on the extracted core (0.5% at most). The same run also misses the model's fingerprint rows,
+       because the sequencer's six release cycles end long before such a row settles.
    * - A fault that drops a grounding device is never caught: BL is already at 0 V after the
        initialising write, and the rerun costs 1,280 runs.
      - serious
@@ -52,9 +56,11 @@ second reading of the plan added the last two rows.
      - serious
      - A budget of about 210 CPU-minutes: a fingerprint seed from ``.ic``, the checkerboard, the
        model in 3 minutes, faults aimed at short rows.
-     - The measured times per run in the README. The last ``.ci/run`` on a clean clone (commit
-       0c40800) took 31 minutes on 8 cores, 169 CPU-minutes, one minute over the aim; the miss
-       stands in ``signoff/pending``.
+     - The measured times per run in the README. The ``.ci/run`` on a clean clone of commit
+       0c40800 took 31 minutes on 8 cores (169 CPU-minutes), one minute over the aim. With the
+       model, sequencer and flow benches added and the checkerboard deck's time steps loosened, the
+       ``.ci/run`` on a clean clone of commit 9bfe58b took 28.4 minutes on 8 cores (about 174
+       CPU-minutes): met.
    * - With their bitlines left high, the other 15 cells of the row in the fingerprint bench are read
        when WL rises, hold VBC near 1 V, and the seeded cell's bit comes from another mechanism.
      - minor
@@ -91,6 +97,12 @@ second reading of the plan added the last two rows.
    * - The model has no source for its fingerprint bits, so a model that returns the typical bits at
        every corner passes model_tgen and logic_bench.
      - serious
-     - The model bench must load the 256 seeded bits of each corner and fail when the file is missing
-       or incomplete, or when its regenerated rows differ from it.
-     - Not built yet: the rule stands with the model's row in ``signoff/pending``.
+     - The model reads ``model/fingerprint_CORNER.txt`` (the fingerprint bench's bit of seed
+       16 r + c + 1 at that corner, written by ``make model-bits``) and refuses a missing or
+       incomplete file. At every run the model bench simulates the fingerprint cell of its own seed
+       at its corner against the file, and compares every row that the model regenerates and reads
+       with the file. The files of ss, ff, sf and fs differ from the typical one in 7, 2, 2 and 5
+       bits.
+     - Rows model_fingerprint_file and model_fingerprint_rows of ``signoff/wadi.toml``, and
+       ``tests/test_model.py``, where the model run with the typical file differs from every other
+       corner's file.

@@ -11,9 +11,8 @@ import sys
 from . import snm
 from .energy import supply_energy
 from .gentime import generation_time
-from .stats import bit_of
-from .waves import crossing, value_at
-from .waves import column, read_wrdata
+from .stats import bit_or_none
+from .waves import WaveError, column, crossing, read_wrdata, value_at
 
 
 def schematic_names(table):
@@ -101,10 +100,7 @@ def macro_figures(table, vdd):
         cell_bar = next(name for name in nodes if name.endswith(f"c{index}.qb)"))
         read = int(value_at(times, column(table, f"v(q{index})"), capture - 0.3e-9) > level)
         settled_at = read_start - 0.3e-9
-        try:
-            bit = bit_of(value_at(times, table[cell], settled_at), value_at(times, table[cell_bar], settled_at), vdd)
-        except ValueError:
-            bit = None
+        bit = bit_or_none(value_at(times, table[cell], settled_at), value_at(times, table[cell_bar], settled_at), vdd)
         errors += bit != read
         bits.append(read)
         splits.append(abs(value_at(times, column(table, f"v(xmacro.bl{index})"), sense)
@@ -117,11 +113,7 @@ def macro_figures(table, vdd):
         for index in range(COLUMNS):
             cell = f"v(xmacro.xcore.xr{row}c{index}"
             q, qb = column(table, f"{cell}.q)")[-1], column(table, f"{cell}.qb)")[-1]
-            try:
-                bit = bit_of(q, qb, vdd)
-            except ValueError:
-                bit = None
-            disturbed += bit != (row + index) % 2
+            disturbed += bit_or_none(q, qb, vdd) != (row + index) % 2
 
     supply = [-amps for amps in column(table, "i(vdd)")]
     energy = supply_energy(times, [vdd] * len(times), supply, initialise, capture)
@@ -149,7 +141,11 @@ def post_macro():
 
 
 def sram_figures(table, vdd):
-    """Bit errors that the checkerboard driver counted, read where it raises done, and the energy."""
+    """Bit errors that the checkerboard driver counted, read where it raises done, and the energy.
+
+    The 16 writes run from a cycle before the first WEN to the fall of the last, and the 16 reads
+    from there to the capture, a cycle before done rises.
+    """
     times = column(table, "time")
     done = crossing(times, column(table, "v(done)"), vdd / 2, 1)
     errors = 0
@@ -158,7 +154,18 @@ def sram_figures(table, vdd):
         errors += int(level > vdd / 2) << bit
     supply = [-amps for amps in column(table, "i(vdd)")]
     energy = supply_energy(times, [vdd] * len(times), supply, times[0], done)
-    return {"ckb_errors": errors, "done_ns": done * 1e9, "ckb_energy_pj": energy * 1e12}
+
+    wen = column(table, "v(wen)")
+    writes_start = crossing(times, wen, vdd / 2, 1) - CYCLE
+    falls = [index for index in range(1, len(times)) if wen[index - 1] > vdd / 2 >= wen[index]]
+    if not falls:
+        raise WaveError("WEN never falls")
+    writes_end = crossing(times, wen, vdd / 2, -1, after=times[falls[-1] - 1])
+    reads_end = done - CYCLE
+    write = supply_energy(times, [vdd] * len(times), supply, writes_start, writes_end)
+    read = supply_energy(times, [vdd] * len(times), supply, writes_end, reads_end)
+    return {"ckb_errors": errors, "done_ns": done * 1e9, "ckb_energy_pj": energy * 1e12,
+            "write_energy_pj": write * 1e12 / ROWS, "read_energy_pj": read * 1e12 / ROWS}
 
 
 def post_sram():
@@ -166,6 +173,8 @@ def post_sram():
     print(f"ckb_errors = {figures['ckb_errors']}")
     print(f"done_ns = {figures['done_ns']:.2f}")
     print(f"ckb_energy_pj = {figures['ckb_energy_pj']:.4g}")
+    print(f"write_energy_pj = {figures['write_energy_pj']:.4g}")
+    print(f"read_energy_pj = {figures['read_energy_pj']:.4g}")
 
 
 BENCHES = {"snm": post_snm, "gentime": post_gentime, "macro": post_macro, "sram": post_sram}

@@ -1,0 +1,321 @@
+// wadi_seq_tb: self-checking bench of the sequencer driving the timed model
+
+`timescale 1ns / 1ps
+
+module wadi_seq_tb;
+
+    localparam real         PERIOD_NS = 10.0;
+    localparam int unsigned SEED = 32'h2f6e_91c5;
+    localparam int          EXTRA_OPERATIONS = 32;
+    localparam int          CYCLE_LIMIT = 20000;
+
+    localparam logic [1:0] OP_REGENERATE = 2'd0;
+    localparam logic [1:0] OP_WRITE      = 2'd1;
+    localparam logic [1:0] OP_READ       = 2'd2;
+
+    logic        clk   = 1'b0;
+    logic        rst_n = 1'b0;
+    logic        start = 1'b0;
+    logic [1:0]  op    = OP_READ;
+    logic [3:0]  addr  = '0;
+    logic [15:0] wdata = '0;
+    logic        busy, valid;
+    logic [15:0] rdata;
+
+    logic [3:0]  a;
+    logic        wlen, hdroff, blgnd, pchb, wen, saen;
+    logic [15:0] d, q;
+
+    wadi_seq sequencer (
+        .clk    (clk),
+        .rst_n  (rst_n),
+        .start  (start),
+        .op     (op),
+        .addr   (addr),
+        .wdata  (wdata),
+        .busy   (busy),
+        .rdata  (rdata),
+        .valid  (valid),
+        .a      (a),
+        .wlen   (wlen),
+        .hdroff (hdroff),
+        .blgnd  (blgnd),
+        .pchb   (pchb),
+        .wen    (wen),
+        .saen   (saen),
+        .d      (d),
+        .q      (q)
+    );
+
+    wadi_macro macro (
+        .A      (a),
+        .WLEN   (wlen),
+        .HDROFF (hdroff),
+        .BLGND  (blgnd),
+        .PCHB   (pchb),
+        .WEN    (wen),
+        .SAEN   (saen),
+        .D      (d),
+        .Q      (q)
+    );
+
+    always #(PERIOD_NS / 2) clk = !clk;
+
+    int failures = 0;
+
+    function automatic void fail(string what);
+        failures++;
+        $display("FAIL %.1f ns: %s", $realtime, what);
+    endfunction
+
+    // xorshift32, so the order is the same on every simulator
+    int unsigned random_state = SEED;
+
+    function automatic int unsigned random_word();
+        random_state ^= random_state << 13;
+        random_state ^= random_state >> 17;
+        random_state ^= random_state << 5;
+        return random_state;
+    endfunction
+
+    function automatic int unsigned random_below(int unsigned limit);
+        return random_word() % limit;
+    endfunction
+
+    // The bits file is read here as well, so the scoreboard does not lean on the model
+    logic [15:0] fingerprint [16];
+
+    task automatic read_fingerprint();
+        string path, line;
+        int    file, rows;
+        if (!$value$plusargs("wadi_bits=%s", path))
+            $fatal(1, "wadi_seq_tb: no +wadi_bits=FILE");
+        file = $fopen(path, "r");
+        if (file == 0)
+            $fatal(1, "wadi_seq_tb: cannot open %s", path);
+        rows = 0;
+        while (rows < 16 && $fgets(line, file)) begin
+            if (line.len() < 16 || line[0] == "#")
+                continue;
+            for (int c = 0; c < 16; c++)
+                fingerprint[rows][c] = (line[c] == "1");
+            rows++;
+        end
+        $fclose(file);
+        if (rows != 16)
+            $fatal(1, "wadi_seq_tb: %s has %0d rows", path, rows);
+    endtask
+
+    // Scoreboard
+    logic [15:0] expected [16];
+    bit          known [16];
+    int          pending_rows [$];
+    logic [15:0] pending_words [$];
+    bit          pending_known [$];
+    int          reads_checked = 0;
+    bit          row_checked [16];
+    int          operations = 0;
+    int          busy_starts = 0;
+
+    function automatic void accepted(logic [1:0] kind, logic [3:0] row, logic [15:0] word);
+        operations++;
+        case (kind)
+            OP_WRITE: begin
+                expected[row] = word;
+                known[row]    = 1'b1;
+            end
+            OP_REGENERATE: begin
+                expected[row] = fingerprint[row];
+                known[row]    = 1'b1;
+            end
+            default: ;
+        endcase
+        if (kind == OP_READ || kind == OP_REGENERATE) begin
+            pending_rows.push_back(row);
+            pending_words.push_back(expected[row]);
+            pending_known.push_back(known[row]);
+        end
+    endfunction
+
+    // A start the sequencer must ignore. A write that got through would change a row the
+    // scoreboard knows, and a read or regeneration would bring out data nobody asked for.
+    task automatic start_while_busy();
+        logic [3:0] row = 4'(random_below(16));
+        logic [15:0] word = 16'(random_word());
+        if (known[row] && word == expected[row])
+            word = ~word;
+        start = 1'b1;
+        op    = 2'(random_below(4));
+        addr  = row;
+        wdata = word;
+        busy_starts++;
+        @(negedge clk);
+        start = 1'b0;
+    endtask
+
+    // Called at a falling edge; returns at a falling edge once the sequencer took the start
+    task automatic issue(logic [1:0] kind, logic [3:0] row, logic [15:0] word);
+        while (busy !== 1'b0)
+            @(negedge clk);
+        start = 1'b1;
+        op    = kind;
+        addr  = row;
+        wdata = word;
+        @(negedge clk);
+        start = 1'b0;
+        accepted(kind, row, word);
+        if (random_below(3) == 0 && busy === 1'b1)
+            start_while_busy();
+    endtask
+
+    // The row is in an unknown state afterwards, so it is regenerated again
+    task automatic reset_during_regeneration(logic [3:0] row, int cycles);
+        issue(OP_REGENERATE, row, 16'h0000);
+        repeat (cycles - 1)
+            @(negedge clk);
+        $display("reset %0d cycles into the regeneration of row %0d", cycles, row);
+        #2 rst_n = 1'b0;
+        known[row] = 1'b0;
+        pending_rows.delete();
+        pending_words.delete();
+        pending_known.delete();
+        repeat (2)
+            @(negedge clk);
+        #2 rst_n = 1'b1;
+        @(negedge clk);
+        issue(OP_REGENERATE, row, 16'h0000);
+    endtask
+
+    // Counted bit by bit because $isunknown in Icarus 13 flags some known concatenations
+    function automatic int unknown_bits(logic [27:0] pins);
+        int count = 0;
+        for (int i = 0; i < 28; i++)
+            if (pins[i] !== 1'b0 && pins[i] !== 1'b1)
+                count++;
+        return count;
+    endfunction
+
+    // Pins and read data, mid-cycle
+    logic wlen_was, hdroff_was, rst_n_was;
+
+    always @(negedge clk) begin
+        int          row;
+        logic [15:0] word;
+        logic [27:0] pins;
+
+        if (rst_n && rst_n_was) begin
+            pins = {a, wlen, hdroff, blgnd, pchb, wen, saen, d, busy, valid};
+            if (unknown_bits(pins) != 0)
+                fail($sformatf("sequencer output unknown: %b", pins));
+            if (blgnd && !hdroff)
+                fail("BLGND high with HDROFF low");
+            if (wen && saen)
+                fail("WEN and SAEN together");
+            if (hdroff_was && !hdroff && (wlen || wlen_was))
+                fail("header released within a cycle of the wordline");
+        end
+
+        if (rst_n && valid === 1'b1) begin
+            if (pending_rows.size() == 0)
+                fail($sformatf("read data %h with no read outstanding", rdata));
+            else begin
+                row  = pending_rows.pop_front();
+                word = pending_words.pop_front();
+                if (pending_known.pop_front()) begin
+                    reads_checked++;
+                    row_checked[row] = 1'b1;
+                    if (rdata !== word)
+                        fail($sformatf("row %0d read %h, expected %h", row, rdata, word));
+                end
+            end
+        end
+
+        wlen_was   = wlen;
+        hdroff_was = hdroff;
+        rst_n_was  = rst_n;
+    end
+
+    // Every row regenerated, written and read twice, and some more, in a shuffled order
+    logic [1:0] plan_kinds [$];
+    logic [3:0] plan_rows [$];
+
+    task automatic make_plan();
+        for (int r = 0; r < 16; r++) begin
+            plan_kinds.push_back(OP_REGENERATE);
+            plan_kinds.push_back(OP_WRITE);
+            plan_kinds.push_back(OP_READ);
+            plan_kinds.push_back(OP_READ);
+            repeat (4)
+                plan_rows.push_back(4'(r));
+        end
+        repeat (EXTRA_OPERATIONS) begin
+            plan_kinds.push_back(2'(random_below(3)));
+            plan_rows.push_back(4'(random_below(16)));
+        end
+        for (int i = plan_kinds.size() - 1; i > 0; i--) begin
+            int         j    = random_below(i + 1);
+            logic [1:0] kind = plan_kinds[i];
+            logic [3:0] row  = plan_rows[i];
+            plan_kinds[i] = plan_kinds[j];
+            plan_rows[i]  = plan_rows[j];
+            plan_kinds[j] = kind;
+            plan_rows[j]  = row;
+        end
+    endtask
+
+    initial begin
+        int reset_at [2];
+        int reset_cycles [2];
+
+        read_fingerprint();
+        make_plan();
+
+        // A reset cuts the first regeneration past the middle of the plan in its discharge cycle,
+        // and the first past three quarters at a random cycle.
+        reset_at[0] = plan_kinds.size() / 2;
+        reset_at[1] = plan_kinds.size() * 3 / 4;
+        reset_cycles[0] = 4;
+        reset_cycles[1] = 2 + random_below(11);
+        for (int i = 0; i < 2; i++)
+            while (plan_kinds[reset_at[i]] != OP_REGENERATE)
+                reset_at[i] = (reset_at[i] + 1) % plan_kinds.size();
+
+        repeat (3)
+            @(negedge clk);
+        #2 rst_n = 1'b1;
+        @(negedge clk);
+
+        foreach (plan_kinds[i])
+            if (i == reset_at[0])
+                reset_during_regeneration(plan_rows[i], reset_cycles[0]);
+            else if (i == reset_at[1])
+                reset_during_regeneration(plan_rows[i], reset_cycles[1]);
+            else
+                issue(plan_kinds[i], plan_rows[i], 16'(random_word()));
+
+        for (int r = 0; r < 16; r++)
+            issue(OP_READ, 4'(r), 16'h0000);
+
+        repeat (6)
+            @(negedge clk);
+        if (pending_rows.size() != 0)
+            fail($sformatf("%0d reads never came out", pending_rows.size()));
+        for (int r = 0; r < 16; r++)
+            if (!row_checked[r])
+                fail($sformatf("row %0d never checked", r));
+
+        $display("%0d operations, %0d reads checked, %0d starts while busy", operations,
+                 reads_checked, busy_starts);
+        $display("failures = %0d", failures);
+        $finish(0);
+    end
+
+    initial begin
+        repeat (CYCLE_LIMIT)
+            @(posedge clk);
+        fail($sformatf("not finished after %0d cycles", CYCLE_LIMIT));
+        $display("failures = %0d", failures);
+        $finish(0);
+    end
+
+endmodule

@@ -44,7 +44,7 @@ not trimmed.
 | WEN | high | write drivers on: D = 1 stores a 1 (node Q, on the BL side, high) |
 | SAEN | high | sense amplifiers resolve; Q = 1 when BL is above BLB, held after SAEN falls |
 
-The sequencer `rtl/wadi_seq.sv` runs at 100 MHz. A regeneration takes 14 cycles:
+The sequencer `rtl/wadi_seq.sv` runs at 100 MHz. A regeneration takes 13 cycles:
 
 | Phase | Pins | Cycles |
 | --- | --- | --- |
@@ -61,36 +61,36 @@ each other with no idle cycle, and 16 writes and 16 reads take 80 cycles.
 
 ## Results
 
+The datasheet, `doc/datasheet.rst`, gives every row of the specification at every corner with its
+limit, the netlist it comes from and the run that made it, with its plots, the energy of each
+operation and the areas. In short, from the `.ci/run` on a clean clone of commit 9bfe58b:
+
+| Row | Limit | Worst figure | Netlist |
+| --- | --- | --- | --- |
+| Whole macro regenerates row 5 and reads it: bits unlike the settled cells, other rows disturbed (2 seeds) | 0 | 0 at every corner | extracted core, schematic periphery |
+| Within-class fractional HD, 256 seeds, supply and temperature | at most 12% (stretch 6%) | 2.3% (ss) | extracted cell and loads |
+| Part of the HD that device noise adds (estimate from `.noise`, 256 cells) | at most 12% (own row) | 2.4% (ff) | schematic half-cell |
+| Fraction of ones, 256 seeds | 0.40 to 0.60 | 0.465 (tt) to 0.484 (ss) | extracted cell and loads |
+| Generation time at ss, 1.62 V (2 seeds) | at most 40 ns | 6.9 ns (-40 C), 4.6 ns (85 C) | extracted core |
+| Energy per generated and read bit (2 seeds) | at most 1 pJ | 0.32 pJ (tt) | extracted core, schematic periphery |
+| Checkerboard bits in error, all 16 rows (2 seeds) | 0 | 0 at every corner | extracted core, schematic periphery |
+| Read SNM at 1.62 V, mean minus 4 sigma, 200 cells | at least 50 mV (stretch 80 mV) | 320 mV (sf) | schematic |
+| Model's generation time against the extracted core, same corner and seed | at most 15% | 6.1% (sf) | model and extracted core |
+| Model's fingerprint file and rows against the transistors | 0 (own rows) | 0 at every corner | model and extracted cell |
+| Sequencer's testbench around the model, failed checks; unknown outputs after reset | 0; 0 | 0; 0 | RTL and model in Icarus |
+| Sequencer through ORFS on sky130hd at 100 MHz: violations; worst setup and hold slack, slow and fast, 5% derate | 0; at least 0 | 0; 1.62 and 0.48 ns slow, 6.52 and 0.15 ns fast | routed sequencer |
+| C(Q) against C(QB) of the cell | within 1% (own row) | 0.24% | extracted cell |
+| Core: DRC (KLayout deck and Magic), LVS | clean, match | clean, match | drawn core |
+
 The core (the 16 x 16 array with its row headers and column grounding pairs) is drawn in Magic from
-the kit's device generators by the scripts in `layout/`, and every bench below that simulates a cell,
-a header, a grounding pair or the core uses their extraction (capacitance only). The decoder, the
-column periphery and the sense amplifiers are still schematic, with estimated wire loads. The read
-margin is taken on the schematic half-cell, as the specification asks. Figures come from
-`signoff run signoff/wadi.toml` and `signoff run signoff/wadi_core.toml` (reports in
-`build/signoff/wadi/report.json` and `build/signoff/wadi_core/report.json`), as run by `.ci/run` on a
-clean clone of commit 0c40800. Mismatch rows use the kit's mismatch models with fixed seeds 1 to N, the same
-at every corner. Transient runs carry no device noise, so the Hamming distance covers supply and
-temperature only. Each corner's bits are compared with the same process at 1.8 V and 27 C, so at tt,
-which is itself 1.8 V and 27 C, the bits are compared with themselves and the distance is 0 by
-construction.
-
-| Row | Limit | Netlist | tt | ss | ff | sf | fs |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| Read bits unlike the settled cells, other rows disturbed, whole macro (2 seeds) | 0 | extracted core, schematic periphery | 0 | 0 | 0 | 0 | 0 |
-| Within-class fractional HD, 256 seeds | at most 12% (stretch 6%) | extracted cell and loads | 0 (tt against itself) | 2.3% | 0.8% | 0.4% | 2.0% |
-| Fraction of ones, 256 seeds | 0.40 to 0.60 | extracted cell and loads | 0.465 | 0.484 | 0.473 | 0.473 | 0.477 |
-| Generation time, ss at -40 C and 85 C (2 seeds) | at most 40 ns | extracted core | | 6.9 ns (-40 C), 4.6 ns (85 C) | | | |
-| Energy per generated and read bit (2 seeds) | at most 1 pJ | extracted core, schematic periphery | 0.32 pJ | | | | |
-| Checkerboard bits in error, all 16 rows (2 seeds) | 0 | extracted core, schematic periphery | 0 | 0 | 0 | 0 | 0 |
-| Read SNM at 1.62 V, mean minus 4 sigma, 200 cells (worse of 2 seeds) | at least 50 mV (stretch 80 mV) | schematic | 393 mV | 435 mV | 345 mV | 320 mV | 460 mV |
-| C(Q) against C(QB) of the cell, all nodes held at 0 V | within 1% | extracted cell | 0.24% | | | | |
-
-The drawn cell is 6.68 um by 2.11 um on its pitch (14.1 um2; signoff's `wadi_cell.area_um2` of
-15.97 um2 includes the n-well's overhang), and the core is 109.8 um by 37.0 um, 4,068 um2
-(`wadi_core.area_um2`). The ring of dummy cells around the array is not drawn yet. The timed model,
-the sequencer's own bench and its flow through OpenROAD are not built yet either, so their rows stand
-in `signoff/pending` and the verdict of `signoff/wadi.toml` is SIGNOFF OPEN. `signoff/wadi_core.toml`
-ends SIGNOFF PASS.
+the kit's device generators by the scripts in `layout/`, and every bench that simulates a cell, a
+header, a grounding pair or the core uses their extraction (capacitance only). The decoder, the
+column periphery and the sense amplifiers are schematic, with estimated wire loads. The read margin
+is taken on the schematic half-cell, as the specification asks. Mismatch rows use the kit's mismatch
+models with fixed seeds 1 to N, the same at every corner. Transient runs carry no device noise, so the
+Hamming distance covers supply and temperature only, and each corner's bits are compared with the
+same process at 1.8 V and 27 C (so at tt the bits are compared with themselves and the distance is 0
+by construction). The noise part is an estimate from `.noise` (row noise_hd_estimate).
 
 The benches are single-threaded. Measured CPU time for one run on one core (from `signoff sim` at the
 corner named, on the extracted core):
@@ -98,16 +98,20 @@ corner named, on the extracted core):
 | Bench | What it simulates | One run |
 | --- | --- | --- |
 | macro | whole macro, one regeneration and read, 175 ns (tt) | 1.4 min |
-| sram | whole macro, checkerboard written to and read from all rows back to back, 830 ns (tt) | 8.5 min |
+| sram | whole macro, checkerboard written to and read from all rows back to back, 830 ns (tt) | 4.8 min |
 | fingerprint | one row of 16 cells with their grounding pairs, at the corner and at 1.8 V, 27 C (tt) | 2.0 s |
 | gentime | core alone, one row regenerated from driven BCSW and WL, 600 ns (ss) | 1.8 min |
 | snm | 200 cells in one DC sweep (tt) | 12 s |
 | symmetry | the cell's Q and QB capacitance, two small-signal runs | 1 s |
+| model | block decks for the model's figures, the fingerprint cell of the run's seed, the model in Icarus, the core's generation time (ss) | 1.5 min |
+| noise | 256 cells' trip points in one DC sweep, one half-cell's `.noise` (tt) | 18 s |
+| seq | block decks for the model's figures at tt, the sequencer's testbench and reset test in Icarus | 50 s |
+| flow | the sequencer through ORFS on sky130hd, then timing at the slow and fast corners (two cores) | 2.5 min |
 
-The checkerboard bench is over the plan's 5 minutes a run. On the schematic core it took 4.1 minutes,
-and the extracted core has 2,096 transistors against 1,584 (each pull-down is drawn as two fingers)
-and 6,700 extracted capacitors. That whole `.ci/run`, both configurations side by side,
-took 31 minutes on 8 cores (169 CPU-minutes), a minute over the 30-minute aim.
+That whole `.ci/run`, both configurations side by side, took 28.4 minutes on 8 cores (about 174
+CPU-minutes) on a clean clone of commit 9bfe58b, against the aim of 30. Both configurations ended
+SIGNOFF PASS; `signoff/pending` holds only the dummy ring, which is not drawn and no row tests. The areas are in
+the datasheet: the cell is 14.1 um2 on its pitch and the core 4,068 um2.
 
 ## Use
 
@@ -115,14 +119,19 @@ took 31 minutes on 8 cores (169 CPU-minutes), a minute over the 30-minute aim.
     make test           # unit tests, then signoff on every configuration, then the pending list
     make crossings      # each block's shortest bench at the crossings of supply and temperature
     make ones-bias      # fraction of ones over 2,048 seeds drawn apart from CI's, with its interval
+    make model-bits     # the timed model's fingerprint file of each corner, from the fingerprint bench
+    make plots          # the datasheet's plots and results table from the last signoff runs
 
-`make` alone builds the generated netlists, the generated decks, the co-simulated logic and the
-drawn layouts from source. The last two targets run outside CI, and their results are recorded in
-`doc/design_notes.rst`.
+`make` alone builds the generated netlists, the generated decks, the co-simulated logic, the logic
+testbenches and the drawn layouts from source. The last four targets run outside CI. The results of
+`make crossings` and `make ones-bias` are recorded in `doc/design_notes.rst`, the files of
+`make model-bits` are committed in `model/`, and the output of `make plots` in `doc/img/` and
+`doc/results.rst`.
 
 The project needs `signoff`, the sign-off tool installed on these machines, as well as ngspice with
 XSPICE and d_cosim, Icarus Verilog, Magic, Netgen and KLayout, Tcl and Python 3 with NumPy and
-pytest, and the SKY130 kit under `$PDK_ROOT`. `signoff run` prints a verdict on its last line, and only SIGNOFF PASS is signed off.
+pytest, OpenROAD-flow-scripts under `$FLOW_HOME`, and the SKY130 kit under `$PDK_ROOT`. `make plots`
+also needs matplotlib and KLayout's Python module. `signoff run` prints a verdict on its last line, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which `make test` prints.
 
 ## Layout of the project
@@ -134,7 +143,10 @@ SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, whic
 | `benches/` | ngspice testbenches; `*.tcl` type out the regular ones beside their output |
 | `benches/hdl/`, `benches/include/` | the logic that drives the whole-macro benches through d_cosim, and its pin buffers |
 | `rtl/` | the sequencer |
+| `model/` | the timed SystemVerilog model and its fingerprint file for each corner |
+| `tb/` | the sequencer's testbench and reset test, and the model's short bench |
+| `flow/` | the sequencer's configuration and script for the stock OpenROAD flow |
 | `wadi/` | Python: Hamming distance, fraction of ones and the bench measurements |
 | `signoff/` | the sign-off configurations (`wadi.toml` for the macro, `wadi_core.toml` for the drawn core), their locked limits and the pending list |
 | `tests/` | unit tests, with their inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | design review table and design notes |
+| `doc/` | datasheet (with `plots.py`, which makes its plots and results table), design review table and design notes |
