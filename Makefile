@@ -95,10 +95,12 @@ unit:
 
 # Every configuration is run whole, side by side, and a failed one fails the target after all have run.
 # Memory bounds how many runs go at once: a whole-macro run on the extracted core holds about 2.7 GB
-# and a core run about 1.7 GB, so the macro's configuration takes six cores and the core's two.
+# and a core run about 1.7 GB, so seven macro runs and one core run (20.6 GB) fit in 24 GB. The
+# macro's configuration holds about six times the core's work, so it takes seven cores and the
+# core's one, and the two end at about the same time.
 SIGNOFF_LOGS := $(CONFIGS:signoff/%.toml=build/%.signoff.log)
-JOBS_wadi := 6
-JOBS_wadi_core := 2
+JOBS_wadi := 7
+JOBS_wadi_core := 1
 
 build/%.signoff.log: FORCE
 	@mkdir -p $(@D)

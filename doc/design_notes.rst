@@ -214,6 +214,12 @@ from ``/usr/bin/time -v``), mostly in the instances of the kit's device subcircu
 runs beside the core's configuration went past the machine's 24 GB. The macro's configuration now
 runs on six cores and the core's on two.
 
+That split left two cores idle for most of the run. The ``.ci/run`` on a clean clone of commit
+99befe6 took 30.2 minutes on 8 cores (188 CPU-minutes), 10 seconds over the aim: the core's
+configuration ended after 12.5 minutes, and the macro's ran on six cores for 28 (its runs add up to
+161 CPU-minutes, the core's to about 25). The macro's configuration now takes seven cores and the
+core's one, which at most holds seven macro runs and one core run, 20.6 GB.
+
 Fraction of ones on 2,048 seeds
 -------------------------------
 

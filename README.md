@@ -63,7 +63,7 @@ each other with no idle cycle, and 16 writes and 16 reads take 80 cycles.
 
 The datasheet, `doc/datasheet.rst`, gives every row of the specification at every corner with its
 limit, the netlist it comes from and the run that made it, with its plots, the energy of each
-operation and the areas. In short, from the `.ci/run` on a clean clone of commit 9bfe58b:
+operation and the areas. In short, from the `.ci/run` on a clean clone of commit 99befe6:
 
 | Row | Limit | Worst figure | Netlist |
 | --- | --- | --- | --- |
