@@ -218,7 +218,9 @@ That split left two cores idle for most of the run. The ``.ci/run`` on a clean c
 99befe6 took 30.2 minutes on 8 cores (188 CPU-minutes), 10 seconds over the aim: the core's
 configuration ended after 12.5 minutes, and the macro's ran on six cores for 28 (its runs add up to
 161 CPU-minutes, the core's to about 25). The macro's configuration now takes seven cores and the
-core's one, which at most holds seven macro runs and one core run, 20.6 GB.
+core's one, which at most holds seven macro runs and one core run, 20.6 GB. With that split the
+``.ci/run`` on a clean clone of commit acecbf8 took 16.8 minutes on 8 cores (119 CPU-minutes) on
+another machine of the same kind, and the kernel killed no run.
 
 Fraction of ones on 2,048 seeds
 -------------------------------

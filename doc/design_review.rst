@@ -59,8 +59,10 @@ second reading of the plan added the last two rows.
      - The measured times per run in the README. The ``.ci/run`` on a clean clone of commit
        0c40800 took 31 minutes on 8 cores (169 CPU-minutes), one minute over the aim. With the
        model, sequencer and flow benches added and the checkerboard deck's time steps loosened, the
-       ``.ci/run`` on a clean clone of commit 9bfe58b took 28.4 minutes on 8 cores (about 174
-       CPU-minutes): met.
+       ``.ci/run`` on a clean clone of commit 99befe6 took 30.2 minutes on 8 cores (188
+       CPU-minutes), ten seconds over. With the macro's sign-off on seven cores and the core's on
+       one, commit acecbf8 took 16.8 minutes (119 CPU-minutes) on another machine of the same kind:
+       met, with little room on the earlier one.
    * - With their bitlines left high, the other 15 cells of the row in the fingerprint bench are read
        when WL rises, hold VBC near 1 V, and the seeded cell's bit comes from another mechanism.
      - minor

@@ -108,10 +108,13 @@ corner named, on the extracted core):
 | seq | block decks for the model's figures at tt, the sequencer's testbench and reset test in Icarus | 50 s |
 | flow | the sequencer through ORFS on sky130hd, then timing at the slow and fast corners (two cores) | 2.5 min |
 
-That whole `.ci/run`, both configurations side by side, took 28.4 minutes on 8 cores (about 174
-CPU-minutes) on a clean clone of commit 9bfe58b, against the aim of 30. Both configurations ended
-SIGNOFF PASS; `signoff/pending` holds only the dummy ring, which is not drawn and no row tests. The areas are in
-the datasheet: the cell is 14.1 um2 on its pitch and the core 4,068 um2.
+That whole `.ci/run`, both configurations side by side, took 16.8 minutes on 8 cores (119
+CPU-minutes) on a clean clone of commit acecbf8, against the aim of 30. The same benches on commit
+99befe6 took 30.2 minutes (188 CPU-minutes) on an earlier machine of the same kind, so run times
+differ by about a third between machines, and the times above come from the earlier ones. Both
+configurations ended SIGNOFF PASS; `signoff/pending` holds only the dummy ring, which is not drawn
+and no row tests. The areas are in the datasheet: the cell is 14.1 um2 on its pitch and the core
+4,068 um2.
 
 ## Use
 
