@@ -16,7 +16,7 @@ from fingerprint import deck as fingerprint_deck, measures, wire_loads  # noqa: 
 from wadi.batch import run_deck  # noqa: E402
 from wadi.gentime import generation_time, settle_entry  # noqa: E402
 from wadi.model import error_pct, read_bits, tail_fit  # noqa: E402
-from wadi.stats import bit_of  # noqa: E402
+from wadi.stats import bit_of, bit_or_none  # noqa: E402
 from wadi.waves import WaveError, column, crossing, read_wrdata, value_at  # noqa: E402
 
 # Independent rows in the row bench: 128 cells give the regeneration tail a fit over the slowest 16
@@ -274,10 +274,7 @@ def main():
     log = run_deck(folder, "fingerprint", fingerprint_deck(header, netlist, loads), "nominal_done")
     at_corner = measures(log.split("corner_done")[0] + "corner_done", "corner_done")
     # A cell still unresolved at the end of the fingerprint deck disagrees with any file.
-    try:
-        transistor_bit = bit_of(at_corner["q_settled"], at_corner["qb_settled"], vdd)
-    except ValueError:
-        transistor_bit = None
+    transistor_bit = bit_or_none(at_corner["q_settled"], at_corner["qb_settled"], vdd)
     row, cell = divmod(seed - 1, COLUMNS)
     file_errors = int(bits[row][cell] != transistor_bit)
 

@@ -17,6 +17,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from wadi.batch import printed, run_deck  # noqa: E402
 from wadi.noise import flip_fraction, trip_point  # noqa: E402
+from wadi.snm import mean_sigma  # noqa: E402
 from wadi.waves import column, read_wrdata  # noqa: E402
 
 CELLS = 256
@@ -76,8 +77,7 @@ def main():
     sweep = column(table, "v(in)") if "v(in)" in table else column(table, "v-sweep")
     offsets = [trip_point(sweep, column(table, f"v(left{cell})")) - trip_point(sweep, column(table, f"v(right{cell})"))
                for cell in range(CELLS)]
-    mean = sum(offsets) / CELLS
-    sigma_offset = math.sqrt(sum((value - mean) ** 2 for value in offsets) / (CELLS - 1))
+    _, sigma_offset = mean_sigma(offsets)
 
     log = run_deck(folder, "noise", noise_deck(header, netlist, float(os.environ["SIGNOFF_VDD"])), "noise_done")
     gain = printed(log, "gain[0]")

@@ -18,6 +18,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from wadi import snm  # noqa: E402
+from wadi.batch import printed  # noqa: E402
 from wadi.post import schematic_names  # noqa: E402
 from wadi.waves import column, read_wrdata  # noqa: E402
 
@@ -173,10 +174,7 @@ def split_plot(run, out):
     for name in sorted(os.listdir(folder)):
         if name.startswith("tt_sample_"):
             with open(os.path.join(folder, name, "command.log")) as handle:
-                found = re.findall(r"^split_mv = (\S+)$", handle.read(), re.MULTILINE)
-            if len(found) != 1:
-                raise SystemExit(f"{name}: no split_mv")
-            splits.append(float(found[0]))
+                splits.append(printed(handle.read(), "split_mv"))
     if len(splits) != 256:
         raise SystemExit(f"{len(splits)} fingerprint runs at tt, not 256")
     figure, axes = plt.subplots(figsize=SIZE)
