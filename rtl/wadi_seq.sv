@@ -2,8 +2,8 @@
 //
 // A one-cycle start launches a write, a read or a regeneration of row addr, and every step of it
 // lasts the number of cycles set by its parameter. A regeneration writes the row to zero, floats its
-// cell supply with the bitlines grounded and the wordline raised, drops the wordline a cycle before
-// it releases the header and grounding pair, then precharges and reads the new row. Busy is low in
+// cell supply, grounds the bitlines as it raises the wordline, drops the wordline a cycle before it
+// releases the header and grounding pair, then precharges and reads the new row. Busy is low in
 // idle and in the last cycle of an operation, where a start goes straight into the next precharge.
 // Every pin comes straight from a flop, and read data is captured at the end of the sense cycle with
 // a one-cycle valid.
@@ -143,7 +143,8 @@ module wadi_seq #(
     // State and pins
     //
     // The pins are decoded from the next step so that they change on the same edge as the
-    // step itself and come out of flops without an extra cycle of latency.
+    // step itself and come out of flops without an extra cycle of latency. BLGND waits for the
+    // discharge cycle because the write's wordline stays up for the decoder's delay into the float.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             step       <= IDLE;
@@ -174,7 +175,7 @@ module wadi_seq #(
             a      <= row_next;
             wlen   <= (step_next == WRITE) || (step_next == DISCHARGE) || (step_next == ACCESS);
             hdroff <= (step_next == FLOAT) || (step_next == DISCHARGE) || (step_next == ISOLATE);
-            blgnd  <= (step_next == FLOAT) || (step_next == DISCHARGE) || (step_next == ISOLATE);
+            blgnd  <= (step_next == DISCHARGE) || (step_next == ISOLATE);
             pchb   <= !((step_next == IDLE) || (step_next == PRECHARGE) || (step_next == RECHARGE));
             wen    <= (step_next == WRITE);
             saen   <= (step_next == SENSE);
