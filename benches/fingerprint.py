@@ -3,7 +3,8 @@
 
 Prints flip (the corner's bit against the 1.8 V, 27 C bit of the same process and seed), bit, and
 split_mv, the cell's node split 1 ns after release at the corner. The row's wire loads are read from
-the core in the run's netlist, less what the bench's own cells already carry.
+the core in the run's netlist, less what the bench's own cells already carry, and each bitline also
+carries the idle column periphery.
 """
 
 import os
@@ -21,9 +22,15 @@ ROW, COLUMN, ROWS = 5, 7, 16
 # Drain junctions of the other rows' access devices on each bitline, about 0.4 fF each at 0 V
 OTHER_DRAINS = 15 * 0.4e-15
 
+# Idle column periphery on each bitline at 0 V (precharge, equalise and write drains, sense-amplifier
+# input gate). Small-signal runs of one idle wadi_colpw and wadi_sa gave 3.4 to 3.6 fF at the five
+# corners from 1.62 to 1.98 V, and at tt at -40 and 85 C, so one value serves every corner.
+PERIPHERY = 3.5e-15
+
 
 def wire_loads(netlist):
-    """Wire load of the seeded cell's VBC, WL and bitlines, in farads, from the core's extraction."""
+    """Load of the seeded row's VBC and WL and of each bitline, in farads, beyond the bench's own
+    devices: the core's wiring from its extraction, the other rows' drains and the column periphery."""
     with open(netlist) as handle:
         text = handle.read()
     cell = lambda net: net_capacitance(text, "wadi_cell", net)
@@ -32,9 +39,9 @@ def wire_loads(netlist):
         - net_capacitance(text, "wadi_hdr", "VBC"),
         "cwl": net_capacitance(text, "wadi_core", f"WL{ROW}") - ROWS * cell("WL"),
         "cbl": net_capacitance(text, "wadi_core", f"BL{COLUMN}") - cell("BL")
-        - net_capacitance(text, "wadi_blgnd", "BL") + OTHER_DRAINS,
+        - net_capacitance(text, "wadi_blgnd", "BL") + OTHER_DRAINS + PERIPHERY,
         "cblb": net_capacitance(text, "wadi_core", f"BLB{COLUMN}") - cell("BLB")
-        - net_capacitance(text, "wadi_blgnd", "BLB") + OTHER_DRAINS,
+        - net_capacitance(text, "wadi_blgnd", "BLB") + OTHER_DRAINS + PERIPHERY,
     }
     for name, farads in loads.items():
         if farads < -0.1e-15:

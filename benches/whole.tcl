@@ -78,8 +78,8 @@ foreach name {macro sram} {
     set saved [list v(clk) v(wen) v(wlen) v(hdroff) v(saen) i(vdd)]
     set others {}
     if {$name eq "macro"} {
-        set saved [concat $saved [indexed v(q@) $columns] [indexed v(xmacro.bl@) $columns] \
-            [indexed v(xmacro.blb@) $columns] \
+        set saved [concat $saved v(xmacro.bcsw$regenerated) [indexed v(q@) $columns] \
+            [indexed v(xmacro.bl@) $columns] [indexed v(xmacro.blb@) $columns] \
             [indexed v(xmacro.xcore.xr${regenerated}c@_q) $columns] \
             [indexed v(xmacro.xcore.xr${regenerated}c@_qb) $columns]]
         for {set row 0} {$row < $rows} {incr row} {
@@ -89,7 +89,8 @@ foreach name {macro sram} {
             }
         }
     } else {
-        set saved [concat $saved v(done) [indexed v(err@) 9]]
+        set saved [concat $saved v(done) [indexed v(err@) 9] [indexed v(a@) 4] \
+            [indexed v(xmacro.wl@) $rows]]
     }
     puts $out [card [concat .save $saved $others]]
     if {$bench($name,options) ne ""} {

@@ -4,6 +4,7 @@ Run from the project's root after a deck, with the run folder in SIGNOFF_DIR:
 python3 -m wadi.post snm
 """
 
+import math
 import os
 import re
 import sys
@@ -128,16 +129,39 @@ def macro_figures(table, vdd):
     }
 
 
+def macro_generation_time(table, vdd):
+    """Generation time of the regenerated row on the whole macro, from BCSW as the decoder drives it.
+
+    Only the span from HDROFF rising to the read's WLEN rising is used, because the read lifts the
+    row's low nodes, and a node that leaves its band would then count from its return after the read.
+    """
+    times = column(table, "time")
+    level = vdd / 2
+    float_start = crossing(times, column(table, "v(hdroff)"), level, 1)
+    release = crossing(times, column(table, "v(hdroff)"), level, -1, after=float_start)
+    read_start = crossing(times, column(table, "v(wlen)"), level, 1, after=release)
+    span = [index for index, when in enumerate(times) if float_start <= when <= read_start]
+    cut = lambda values: [values[index] for index in span]
+
+    nodes = [cut(values) for name, values in table.items() if name.startswith(f"v(xmacro.xcore.xr{REGENERATED}c")]
+    if len(nodes) != 2 * COLUMNS:
+        raise SystemExit(f"{len(nodes)} storage nodes saved, not {2 * COLUMNS}")
+    bcsw = column(table, f"v(xmacro.bcsw{REGENERATED})")
+    return generation_time(cut(times), cut(bcsw), nodes, vdd)
+
+
 def post_macro():
     table = _table("macro.txt")
     # The other rows come with their last two points only, as v(node)[lo,hi].
     for name, values in _table("macro_rows.txt").items():
         if "[" in name:
             table[name.split("[")[0]] = values
-    figures = macro_figures(table, float(os.environ["SIGNOFF_VDD"]))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    figures = macro_figures(table, vdd)
     # Enough digits that the mismatch still shows when every bit is stuck.
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"t_gen_ns = {macro_generation_time(table, vdd) * 1e9:.3f}")
 
 
 def sram_figures(table, vdd):
@@ -168,13 +192,51 @@ def sram_figures(table, vdd):
             "write_energy_pj": write * 1e12 / ROWS, "read_energy_pj": read * 1e12 / ROWS}
 
 
+def unselected_wordline(table, vdd):
+    """Highest wordline other than the addressed row's over the whole run, as a share of VDD.
+
+    The row of each WLEN pulse is the address that the pins hold at the pulse's middle, and its
+    wordline is exempt from that pulse's rise to the next one's. The address moves on at the clock
+    edge where WLEN falls, so the old wordline is still falling for a decoder delay after it.
+    """
+    times = column(table, "time")
+    level = vdd / 2
+    wlen = column(table, "v(wlen)")
+    address = [column(table, f"v(a{bit})") for bit in range(4)]
+    wordlines = [column(table, f"v(xmacro.wl{row})") for row in range(ROWS)]
+
+    rises = [index for index in range(1, len(times)) if wlen[index - 1] < level <= wlen[index]]
+    if not rises:
+        raise WaveError("WLEN never rises")
+    exempt = [None] * len(times)
+    for number, rise in enumerate(rises):
+        fall = next((index for index in range(rise, len(times)) if wlen[index] < level), len(times) - 1)
+        middle = (times[rise] + times[fall]) / 2
+        row = sum((value_at(times, pins, middle) > level) << bit for bit, pins in enumerate(address))
+        end = rises[number + 1] if number + 1 < len(rises) else len(times)
+        exempt[rise:end] = [row] * (end - rise)
+
+    worst, worst_row, worst_time = -math.inf, None, None
+    for row, volts in enumerate(wordlines):
+        for index, value in enumerate(volts):
+            if exempt[index] != row and value > worst:
+                worst, worst_row, worst_time = value, row, times[index]
+    return {"wl_unselected_pct": 100 * worst / vdd, "wl_unselected_row": worst_row, "wl_unselected_ns": worst_time * 1e9}
+
+
 def post_sram():
-    figures = sram_figures(_table("sram.txt"), float(os.environ["SIGNOFF_VDD"]))
+    table = _table("sram.txt")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    figures = sram_figures(table, vdd)
     print(f"ckb_errors = {figures['ckb_errors']}")
     print(f"done_ns = {figures['done_ns']:.2f}")
     print(f"ckb_energy_pj = {figures['ckb_energy_pj']:.4g}")
     print(f"write_energy_pj = {figures['write_energy_pj']:.4g}")
     print(f"read_energy_pj = {figures['read_energy_pj']:.4g}")
+    wordline = unselected_wordline(table, vdd)
+    print(f"wl_unselected_pct = {wordline['wl_unselected_pct']:.3f}")
+    print(f"wl_unselected_row = {wordline['wl_unselected_row']}")
+    print(f"wl_unselected_ns = {wordline['wl_unselected_ns']:.2f}")
 
 
 BENCHES = {"snm": post_snm, "gentime": post_gentime, "macro": post_macro, "sram": post_sram}
