@@ -17,18 +17,22 @@ def spice_number(text):
     return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
-def subcircuits(text):
-    """The card lines of every subcircuit, by lower-case name, with continuation lines joined."""
+def _cards(text):
+    """The words of every card, continuation lines joined and comments left out."""
     cards = []
     for line in text.splitlines():
         if line.startswith("+") and cards:
             cards[-1] += " " + line[1:]
         elif line.strip() and not line.lstrip().startswith("*"):
             cards.append(line.strip())
+    return [card.split() for card in cards]
+
+
+def subcircuits(text):
+    """The card lines of every subcircuit, by lower-case name, with continuation lines joined."""
     found = {}
     current = None
-    for card in cards:
-        words = card.split()
+    for words in _cards(text):
         keyword = words[0].lower()
         if keyword == ".subckt":
             current = words[1].lower()
@@ -62,3 +66,49 @@ def net_capacitance(text, subcircuit, net):
         if net in (words[1].lower(), words[2].lower()) and words[1].lower() != words[2].lower():
             total += spice_number(value)
     return total
+
+
+def gate_source_copy(text, name, copy, values):
+    """A copy of subcircuit NAME as COPY with a voltage source in series with some gates.
+
+    VALUES maps an instance to its source's value text (for example "dc {shift}"). The source sits
+    between a new gate net and the gate's old net, so the device's gate is the old net plus the
+    source. Every card stays in its place, so the copy draws its mismatch exactly as the original.
+    """
+    header = None
+    body = []
+    for words in _cards(text):
+        keyword = words[0].lower()
+        if header is None:
+            if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
+                header = words
+        elif keyword == ".ends":
+            break
+        else:
+            body.append(words)
+    else:
+        raise NetlistError(f"no complete subcircuit {name}")
+    wanted = {instance.lower(): value for instance, value in values.items()}
+    lines = [" ".join([header[0], copy] + header[2:])]
+    for words in body:
+        instance = words[0].lower()
+        if instance in wanted:
+            if len(words) < 6:
+                raise NetlistError(f"{words[0]} is not a four-terminal device")
+            gate = f"{instance}_gate"
+            lines.append(f"V{instance}_gate {gate} {words[2]} {wanted.pop(instance)}")
+            words = [words[0], words[1], gate] + words[3:]
+        lines.append(" ".join(words))
+    if wanted:
+        raise NetlistError(f"{name} has no instance {', '.join(sorted(wanted))}")
+    lines.append(f".ends {copy}")
+    return "\n".join(lines) + "\n"
+
+
+def swap_cell(body, instance, cell, copy):
+    """A netlist body with one instance of CELL switched to the subcircuit COPY, nothing else moved."""
+    pattern = re.compile(rf"^({re.escape(instance)}\s.*\s){re.escape(cell)}(\s*)$", re.IGNORECASE | re.MULTILINE)
+    changed, count = pattern.subn(rf"\g<1>{copy}\g<2>", body)
+    if count != 1:
+        raise NetlistError(f"{count} instances {instance} of {cell}, not one")
+    return changed
