@@ -54,9 +54,10 @@ def main():
         sys.path.insert(0, str(ROOT / "benches"))
         from model import measure_parameters
         corner = os.environ["SIGNOFF_CORNER"]
-        os.environ["WADI_PARAMS"], _ = measure_parameters(
+        seed = os.environ.get("SIGNOFF_SEED")
+        os.environ["WADI_PARAMS"] = measure_parameters(
             str(folder), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], corner,
-            os.environ.get("SIGNOFF_SEED") or "none", float(os.environ["SIGNOFF_VDD"]))
+            int(seed) if seed else None, float(os.environ["SIGNOFF_VDD"]))[0]
         os.environ["WADI_BITS"] = str(ROOT / "model" / f"fingerprint_{corner}.txt")
 
     files = {}

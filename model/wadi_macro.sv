@@ -3,7 +3,7 @@
 // The decoder brings WLEN and HDROFF to the selected row's wordline and header t_decoder_ns after
 // the pins. A row takes D t_write_ns after its wordline opens with WEN, is read through precharged
 // bitlines with Q valid t_sense_ns after SAEN, and after a full discharge from a floated supply it
-// takes its bits from the fingerprint file generation_ns() after the header's release. Any use that
+// takes its bits from the fingerprint file generation_ns(r) after the header's release. Any use that
 // would upset the transistors leaves the cells concerned X, and a read of X cells gives X.
 
 `timescale 1ns / 1ps
@@ -22,15 +22,6 @@ module wadi_macro (
 
     localparam int ROWS = 16;
 
-    // Mean number of regeneration time constants between the row's ordinary cell and its slowest.
-    // A cell with mismatch z (in sigmas) settles tau ln(1 / |z|) after a cell with none. The
-    // smallest |z| of 16 cells is near exponential with rate 16 sqrt(2 / pi), so the mean of
-    // ln(1 / |z|) for the slowest is ln(16 sqrt(2 / pi)) + Euler's gamma, and the median cell has
-    // |z| = 0.6745.
-    localparam real PI          = 3.141592653589793;
-    localparam real EULER_GAMMA = 0.5772156649015329;
-    localparam real TAIL_EFOLDS = $ln(16.0 * $sqrt(2.0 / PI)) + EULER_GAMMA - $ln(1.0 / 0.6745);
-
     // Figures from +wadi_params
     real vdd_v;
     real t_decoder_ns;
@@ -39,9 +30,12 @@ module wadi_macro (
     real t_discharge_ns;
     real r_header_ohm;
     real c_row_f;
-    real tau_regen_ns;
     real v_start_v;
     real t_follow_ns;
+    real decision_1na_ns;
+    real decision_tau_ns;
+    real t_finish_ns;
+    real imbalance_na [ROWS];
 
     logic [15:0] fingerprint [ROWS];
     bit          loaded;
@@ -49,19 +43,26 @@ module wadi_macro (
     // Read by benches
     real  last_generation_ns;
     event generated;
+    int   reports = 0;
 
-    // Generation time from the header's release
-    function automatic real generation_ns();
-        real rc_ns, t_charge_ns;
+    // Generation time of row r from the header's release
+    function automatic real generation_ns(int r);
+        real rc_ns, t_charge_ns, t_decision_ns;
 
         // VBC(t) = VDD - (VDD - v_start_v) exp(-t / RC) through the header, from where the
         // discharge left it to within 10% of VDD
         rc_ns = r_header_ohm * c_row_f * 1.0e9;
         t_charge_ns = rc_ns * $ln((vdd_v - v_start_v) / (0.1 * vdd_v));
 
-        // an ordinary cell trails VBC by t_follow_ns, and the slowest by TAIL_EFOLDS more
-        // regeneration time constants
-        return t_charge_ns + t_follow_ns + tau_regen_ns * TAIL_EFOLDS;
+        // the row's most balanced cell decides last, and its high node reaches the band
+        // t_finish_ns later
+        t_decision_ns = decision_1na_ns + decision_tau_ns * $ln(1.0 / imbalance_na[r]);
+
+        // An ordinary cell trails VBC by t_follow_ns. A row whose slowest cell decides before VBC
+        // is up waits for VBC.
+        if (t_decision_ns + t_finish_ns > t_charge_ns + t_follow_ns)
+            return t_decision_ns + t_finish_ns;
+        return t_charge_ns + t_follow_ns;
     endfunction
 
     // ---- Parameter and fingerprint files ----
@@ -177,24 +178,28 @@ module wadi_macro (
     endfunction
 
     task automatic take_figures();
-        vdd_v          = figure("vdd_v");
-        t_decoder_ns   = figure("t_decoder_ns");
-        t_sense_ns     = figure("t_sense_ns");
-        t_write_ns     = figure("t_write_ns");
-        t_discharge_ns = figure("t_discharge_ns");
-        r_header_ohm   = figure("r_header_ohm");
-        c_row_f        = figure("c_row_f");
-        tau_regen_ns   = signed_figure("tau_regen_ns");
-        v_start_v      = figure("v_start_v");
-        t_follow_ns    = signed_figure("t_follow_ns");
+        vdd_v           = figure("vdd_v");
+        t_decoder_ns    = figure("t_decoder_ns");
+        t_sense_ns      = figure("t_sense_ns");
+        t_write_ns      = figure("t_write_ns");
+        t_discharge_ns  = figure("t_discharge_ns");
+        r_header_ohm    = figure("r_header_ohm");
+        c_row_f         = figure("c_row_f");
+        v_start_v       = figure("v_start_v");
+        t_follow_ns     = signed_figure("t_follow_ns");
+        decision_1na_ns = signed_figure("decision_1na_ns");
+        decision_tau_ns = signed_figure("decision_tau_ns");
+        t_finish_ns     = signed_figure("t_finish_ns");
+        for (int r = 0; r < ROWS; r++)
+            imbalance_na[r] = figure($sformatf("imbalance_row%0d_na", r));
 
         foreach (given_names[i])
             if (!given_taken[i])
                 $fatal(1, "wadi_macro: %s gives an unknown key %s", params_path, given_names[i]);
-        // cells without mismatch have no tail
-        if (!(tau_regen_ns >= 0.0))
-            $fatal(1, "wadi_macro: %s gives tau_regen_ns = %g, which must not be negative", params_path,
-                   tau_regen_ns);
+        // cells without mismatch decide all at once
+        if (!(decision_tau_ns >= 0.0))
+            $fatal(1, "wadi_macro: %s gives decision_tau_ns = %g, which must not be negative", params_path,
+                   decision_tau_ns);
         if (!(v_start_v < vdd_v))
             $fatal(1, "wadi_macro: %s gives v_start_v = %g, not below vdd_v = %g", params_path,
                    v_start_v, vdd_v);
@@ -304,8 +309,10 @@ module wadi_macro (
     // is reported.
     function automatic void spoil(int r, string why);
         if (cells[r] !== 'x || writing[r] || state[r] == DISCHARGING || state[r] == DISCHARGED
-            || state[r] == GENERATING)
+            || state[r] == GENERATING) begin
             $display("wadi_macro: %.3f ns: row %0d unknown, %s", $realtime, r, why);
+            reports++;
+        end
         cells[r]   = 'x;
         writing[r] = 1'b0;
         ticket[r]++;
@@ -342,8 +349,10 @@ module wadi_macro (
         for (int c = 0; c < 16; c++)
             if (cells[r][c] !== word[c])
                 cells[r][c] = 1'bx;
-        if (cells[r] !== previous)
+        if (cells[r] !== previous) begin
             $display("wadi_macro: %.3f ns: row %0d partly unknown, %s", $realtime, r, why);
+            reports++;
+        end
     endfunction
 
     function automatic void cut_write(int r);
@@ -381,6 +390,12 @@ module wadi_macro (
         state[r]   = DISCHARGING;
         schedule(r, t_discharge_ns);
     endtask
+
+    // Grounded bitlines under the wordline of a row whose header is on pull its high nodes down
+    function automatic void grounded_under_wordline(int r);
+        if (BLGND !== 1'b0 && wl[r] !== 1'b0 && bcsw[r] !== 1'b1)
+            spoil(r, "bitlines grounded under the wordline of a row that is not floated");
+    endfunction
 
     task automatic wordline_on_floated(int r);
         if (BLGND !== 1'b1)
@@ -423,7 +438,7 @@ module wadi_macro (
         else if (state[r] == DISCHARGED) begin
             state[r] = GENERATING;
             released_at[r] = $realtime;
-            schedule(r, generation_ns());
+            schedule(r, generation_ns(r));
         end
     endtask
 
@@ -469,6 +484,7 @@ module wadi_macro (
                 wordline_up(r);
             if (!is_known(wl[r]) || !is_known(bcsw[r]))
                 spoil(r, "decoder output unknown");
+            grounded_under_wordline(r);
             wl_was[r]   = wl[r];
             bcsw_was[r] = bcsw[r];
         end
@@ -480,16 +496,10 @@ module wadi_macro (
 
     // ---- Pins ----
 
-    // These two are judged at the pins. The float begins on the edge that ends the initialising
-    // write, so behind the decoder the row's wordline stays up for t_decoder_ns with the bitlines
-    // already grounded. The discharge that follows grounds both nodes anyway, and we allow it.
-    always @(BLGND, WLEN, HDROFF, WEN)
-        if (loaded) begin
-            if (BLGND !== 1'b0 && WLEN !== 1'b0 && HDROFF !== 1'b1)
-                spoil_address(A, "bitlines grounded under the wordline of a held row");
-            if (BLGND !== 1'b0 && WLEN !== 1'b0 && WEN !== 1'b0)
-                spoil_address(A, "write with the bitlines grounded");
-        end
+    // Write drivers against the grounding pairs
+    always @(BLGND, WLEN, WEN)
+        if (loaded && BLGND !== 1'b0 && WLEN !== 1'b0 && WEN !== 1'b0)
+            spoil_address(A, "write with the bitlines grounded");
 
     always @(A, HDROFF)
         if (loaded) begin
@@ -501,12 +511,14 @@ module wadi_macro (
             hdroff_was = HDROFF;
         end
 
-    // Grounding pairs on a floated row with its wordline up
+    // Grounding pairs on a row with its wordline up
     always @(BLGND)
         if (loaded)
-            for (int r = 0; r < ROWS; r++)
+            for (int r = 0; r < ROWS; r++) begin
                 if (wl[r] === 1'b1 && state[r] != HELD && state[r] != GENERATING)
                     wordline_on_floated(r);
+                grounded_under_wordline(r);
+            end
 
     // Write drivers
     always @(WEN)

@@ -92,7 +92,7 @@ module wadi_model_tb;
             $display("tgen_ns = %.6g", macro.last_generation_ns);
         else begin
             $display("wadi_model_tb: row %0d read before it settled", FIRST_ROW);
-            $display("tgen_ns = %.6g", macro.generation_ns());
+            $display("tgen_ns = %.6g", macro.generation_ns(FIRST_ROW));
         end
 
         for (int r = 0; r < 16; r++)

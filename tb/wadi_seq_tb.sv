@@ -168,12 +168,17 @@ module wadi_seq_tb;
             start_while_busy();
     endtask
 
+    // Rows that the model reports as misused, where a reset may spoil the row it cuts
+    int reports_allowed = 0;
+
     // The row is in an unknown state afterwards, so it is regenerated again
     task automatic reset_during_regeneration(logic [3:0] row, int cycles);
+        int reports_before;
         issue(OP_REGENERATE, row, 16'h0000);
         repeat (cycles - 1)
             @(negedge clk);
         $display("reset %0d cycles into the regeneration of row %0d", cycles, row);
+        reports_before = macro.reports;
         #2 rst_n = 1'b0;
         known[row] = 1'b0;
         pending_rows.delete();
@@ -183,6 +188,7 @@ module wadi_seq_tb;
             @(negedge clk);
         #2 rst_n = 1'b1;
         @(negedge clk);
+        reports_allowed += macro.reports - reports_before;
         issue(OP_REGENERATE, row, 16'h0000);
     endtask
 
@@ -303,6 +309,9 @@ module wadi_seq_tb;
         for (int r = 0; r < 16; r++)
             if (!row_checked[r])
                 fail($sformatf("row %0d never checked", r));
+        if (macro.reports != reports_allowed)
+            fail($sformatf("the model reported %0d misused rows outside the resets",
+                           macro.reports - reports_allowed));
 
         $display("%0d operations, %0d reads checked, %0d starts while busy", operations,
                  reads_checked, busy_starts);

@@ -1,8 +1,8 @@
-"""Figures for the timed model: the per-corner fingerprint file and the cells' regeneration tail."""
+"""Figures for the timed model: the per-corner fingerprint file and the cells' decision law."""
 
 import math
 import os
-from statistics import NormalDist
+import re
 
 from .bias import bit_of_run
 
@@ -57,24 +57,120 @@ def read_bits(path):
     return [[int(bit) for bit in line] for line in lines]
 
 
-def tail_fit(settle_times, slowest=8):
-    """Regeneration time constant from the slowest cells of a set, in the units given.
+def row_of_seed(seed):
+    """Row of the fingerprint file that a model run checks: seeds 1 to 16 take rows 0 to 15, then again."""
+    if seed < 1:
+        raise ModelError(f"seed {seed} is not 1 or more")
+    return (seed - 1) % ROWS
 
-    A cell that starts with mismatch z (in sigmas) settles at a + tau ln(1 / |z|). The k-th slowest
-    of n cells is given the |z| that (k - 1/2) / n of a normal population lies below, and a and tau
-    are fitted by least squares over the `slowest` cells. Returns (a, tau).
+
+def add_to_subcircuit(text, name, cards):
+    """A netlist with cards added at the end of one subcircuit, which must be defined exactly once."""
+    pattern = re.compile(rf"^\.ends\s+{re.escape(name)}\s*$", re.IGNORECASE | re.MULTILINE)
+    ends = list(pattern.finditer(text))
+    if len(ends) != 1:
+        raise ModelError(f"{len(ends)} ends of subcircuit {name}, not one")
+    place = ends[0].start()
+    return text[:place] + "".join(card + "\n" for card in cards) + text[place:]
+
+
+def printed_currents(log, names):
+    """Currents that ngspice printed as `i(NAME) = VALUE`, in amperes, in the order of names.
+
+    Each name must be printed exactly once, as a finite number.
     """
-    count = len(settle_times)
-    if count < 2 * slowest or slowest < 2:
-        raise ModelError(f"{count} cells for a fit over the slowest {slowest}")
-    ordered = sorted(settle_times, reverse=True)[:slowest]
-    normal = NormalDist()
-    logs = [math.log(1 / normal.inv_cdf(0.5 + 0.5 * (rank + 0.5) / count)) for rank in range(slowest)]
-    mean_log = sum(logs) / slowest
-    mean_time = sum(ordered) / slowest
-    spread = sum((value - mean_log) ** 2 for value in logs)
-    tau = sum((x - mean_log) * (y - mean_time) for x, y in zip(logs, ordered)) / spread
-    return mean_time - tau * mean_log, tau
+    found = {}
+    for name, value in re.findall(r"^i\(([^)\s]+)\)\s*=\s*(\S+)\s*$", log, re.MULTILINE):
+        found.setdefault(name.lower(), []).append(value)
+    currents = []
+    for name in names:
+        values = found.get(name.lower(), [])
+        if len(values) != 1:
+            raise ModelError(f"i({name}) printed {len(values)} times, not once")
+        try:
+            current = float(values[0])
+        except ValueError:
+            raise ModelError(f"i({name}) = {values[0]} is not a number") from None
+        if not math.isfinite(current):
+            raise ModelError(f"i({name}) = {values[0]}")
+        currents.append(current)
+    return currents
+
+
+# Weights of the access term tried by decision_law: zero, and 1e-4 to 10 either way in steps of 6%
+ACCESS_WEIGHTS = [0.0] + [sign * 10 ** (step / 40) for sign in (-1, 1) for step in range(-160, 41)]
+
+
+def imbalance(load, access, weight, floor=0.0):
+    """Size of a cell's imbalance in amperes: the load pair's current difference plus the weighted
+    access term, taken in quadrature with a floor for what the two terms leave out."""
+    return math.hypot(load + weight * access, floor)
+
+
+def decision_law(decisions, loads, accesses):
+    """Decision time against the cells' imbalance, fitted by least squares.
+
+    A cell with imbalance I settles its low node at t = t1 + tau ln(1 nA / I). The weight of the
+    access term is the one of ACCESS_WEIGHTS that leaves the smallest squared error. Returns
+    (t1, tau, weight) in the units of the decisions.
+    """
+    count = len(decisions)
+    if count < 3 or len(loads) != count or len(accesses) != count:
+        raise ModelError(f"{count} decisions, {len(loads)} load and {len(accesses)} access currents")
+    mean_time = sum(decisions) / count
+    best = None
+    for weight in ACCESS_WEIGHTS:
+        sizes = [imbalance(load, access, weight) for load, access in zip(loads, accesses)]
+        if 0.0 in sizes:
+            continue
+        logs = [math.log(1e-9 / size) for size in sizes]
+        mean_log = sum(logs) / count
+        spread = sum((value - mean_log) ** 2 for value in logs)
+        if spread <= 0.0:
+            continue
+        tau = sum((x - mean_log) * (y - mean_time) for x, y in zip(logs, decisions)) / spread
+        start = mean_time - tau * mean_log
+        error = sum((y - start - tau * x) ** 2 for x, y in zip(logs, decisions))
+        if best is None or error < best[0]:
+            best = (error, start, tau, weight)
+    if best is None:
+        raise ModelError("the cells' imbalances are all alike or zero")
+    return best[1:]
+
+
+def decision_floor(start, tau, decisions, sizes, count=4):
+    """Imbalance floor in amperes at which the law reaches the mean decision of the `count` most
+    balanced cells.
+
+    Below a few tens of nanoamperes the terms that the law leaves out decide, and its logarithm
+    would run on to times that no cell takes.
+    """
+    if not tau > 0.0:
+        raise ModelError(f"time constant {tau} is not positive")
+    if len(sizes) != len(decisions) or len(sizes) < count or count < 1:
+        raise ModelError(f"{len(decisions)} decisions and {len(sizes)} imbalances for the {count} most balanced")
+    balanced = sorted(range(len(sizes)), key=lambda index: sizes[index])[:count]
+    plateau = sum(decisions[index] for index in balanced) / count
+    return 1e-9 * math.exp((start - plateau) / tau)
+
+
+def weakest(loads, accesses, weight, floor=0.0):
+    """The smallest imbalance among a row's cells, in amperes."""
+    if not loads or len(loads) != len(accesses):
+        raise ModelError(f"{len(loads)} load and {len(accesses)} access currents")
+    return min(imbalance(load, access, weight, floor) for load, access in zip(loads, accesses))
+
+
+def sign_errors(loads, accesses, weight, bits):
+    """Cells whose imbalance points the other way from the bit they settled at (1 is Q high)."""
+    if len(loads) != len(bits) or len(accesses) != len(bits):
+        raise ModelError(f"{len(loads)} load and {len(accesses)} access currents for {len(bits)} bits")
+    errors = 0
+    for load, access, bit in zip(loads, accesses, bits):
+        if bit not in (0, 1):
+            raise ModelError(f"not a bit: {bit!r}")
+        errors += (load + weight * access > 0) != (bit == 1)
+    return errors
 
 
 def error_pct(model, transistors):
