@@ -15,7 +15,7 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 # The read data comes from the sense amplifiers' output inverters (0.84 and 0.42 um), which an
 # inv_1 stands for. A macro pin's load is the gate width that it reaches at about 1.8 fF/um, plus
 # the macro's own wire estimate of 16 fF on pchb, wen and saen. The outputs to the chip (busy,
-# valid, rdata) and the macro's small pins get 10 fF.
+# valid, rdata, mask, enrolled) and the macro's small pins get 10 fF.
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 -pin Y [get_ports {q[*]}]
 set_load 0.010 [all_outputs]

@@ -18,31 +18,33 @@ module wadi_reset_tb;
     logic [15:0] wdata;
     logic [15:0] q;
 
-    logic        busy, valid;
-    logic [15:0] rdata;
+    logic        busy, valid, enrolled;
+    logic [15:0] rdata, mask;
     logic [3:0]  a;
     logic        wlen, hdroff, blgnd, pchb, wen, saen;
     logic [15:0] d;
 
     wadi_seq sequencer (
-        .clk    (clk),
-        .rst_n  (rst_n),
-        .start  (start),
-        .op     (op),
-        .addr   (addr),
-        .wdata  (wdata),
-        .busy   (busy),
-        .rdata  (rdata),
-        .valid  (valid),
-        .a      (a),
-        .wlen   (wlen),
-        .hdroff (hdroff),
-        .blgnd  (blgnd),
-        .pchb   (pchb),
-        .wen    (wen),
-        .saen   (saen),
-        .d      (d),
-        .q      (q)
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .start    (start),
+        .op       (op),
+        .addr     (addr),
+        .wdata    (wdata),
+        .busy     (busy),
+        .rdata    (rdata),
+        .valid    (valid),
+        .mask     (mask),
+        .enrolled (enrolled),
+        .a        (a),
+        .wlen     (wlen),
+        .hdroff   (hdroff),
+        .blgnd    (blgnd),
+        .pchb     (pchb),
+        .wen      (wen),
+        .saen     (saen),
+        .d        (d),
+        .q        (q)
     );
 
     int x_outputs = 0;
@@ -50,9 +52,10 @@ module wadi_reset_tb;
 
     // Counted bit by bit because $isunknown in Icarus 13 flags some known concatenations
     task automatic sample();
-        logic [45:0] outputs = {busy, rdata, valid, a, wlen, hdroff, blgnd, pchb, wen, saen, d};
+        logic [62:0] outputs = {busy, rdata, valid, mask, enrolled, a, wlen, hdroff, blgnd, pchb, wen,
+                                saen, d};
         int          unknown = 0;
-        for (int i = 0; i < 46; i++)
+        for (int i = 0; i < 63; i++)
             if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
                 unknown++;
         if (unknown > 0)
@@ -109,7 +112,7 @@ module wadi_reset_tb;
         repeat (IDLE_CYCLES)
             cycle();
 
-        $display("%0d samples of %0d output bits", samples, 46);
+        $display("%0d samples of %0d output bits", samples, 63);
         $display("x_outputs = %0d", x_outputs);
         $finish(0);
     end

@@ -8,10 +8,13 @@ module wadi_seq_tb;
     localparam int unsigned SEED = 32'h2f6e_91c5;
     localparam int          EXTRA_OPERATIONS = 32;
     localparam int          CYCLE_LIMIT = 20000;
+    localparam int          ENROLL_COUNT = 15;
+    localparam int          REGENERATION_CYCLES = 13;
 
     localparam logic [1:0] OP_REGENERATE = 2'd0;
     localparam logic [1:0] OP_WRITE      = 2'd1;
     localparam logic [1:0] OP_READ       = 2'd2;
+    localparam logic [1:0] OP_ENROLL     = 2'd3;
 
     logic        clk   = 1'b0;
     logic        rst_n = 1'b0;
@@ -19,32 +22,38 @@ module wadi_seq_tb;
     logic [1:0]  op    = OP_READ;
     logic [3:0]  addr  = '0;
     logic [15:0] wdata = '0;
-    logic        busy, valid;
-    logic [15:0] rdata;
+    logic        busy, valid, enrolled;
+    logic [15:0] rdata, mask;
 
     logic [3:0]  a;
     logic        wlen, hdroff, blgnd, pchb, wen, saen;
-    logic [15:0] d, q;
+    logic [15:0] d, q, q_macro;
 
-    wadi_seq sequencer (
-        .clk    (clk),
-        .rst_n  (rst_n),
-        .start  (start),
-        .op     (op),
-        .addr   (addr),
-        .wdata  (wdata),
-        .busy   (busy),
-        .rdata  (rdata),
-        .valid  (valid),
-        .a      (a),
-        .wlen   (wlen),
-        .hdroff (hdroff),
-        .blgnd  (blgnd),
-        .pchb   (pchb),
-        .wen    (wen),
-        .saen   (saen),
-        .d      (d),
-        .q      (q)
+    // Read errors put in between the model and the sequencer
+    logic [15:0] flip = '0;
+    assign q = q_macro ^ flip;
+
+    wadi_seq #(.ENROLL_COUNT(ENROLL_COUNT)) sequencer (
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .start    (start),
+        .op       (op),
+        .addr     (addr),
+        .wdata    (wdata),
+        .busy     (busy),
+        .rdata    (rdata),
+        .valid    (valid),
+        .mask     (mask),
+        .enrolled (enrolled),
+        .a        (a),
+        .wlen     (wlen),
+        .hdroff   (hdroff),
+        .blgnd    (blgnd),
+        .pchb     (pchb),
+        .wen      (wen),
+        .saen     (saen),
+        .d        (d),
+        .q        (q)
     );
 
     wadi_macro macro (
@@ -56,7 +65,7 @@ module wadi_seq_tb;
         .WEN    (wen),
         .SAEN   (saen),
         .D      (d),
-        .Q      (q)
+        .Q      (q_macro)
     );
 
     always #(PERIOD_NS / 2) clk = !clk;
@@ -112,10 +121,13 @@ module wadi_seq_tb;
     int          pending_rows [$];
     logic [15:0] pending_words [$];
     bit          pending_known [$];
+    bit          pending_enrollments [$];
+    logic [15:0] pending_masks [$];
     int          reads_checked = 0;
     bit          row_checked [16];
     int          operations = 0;
     int          busy_starts = 0;
+    int          enrollments_checked = 0;
 
     function automatic void accepted(logic [1:0] kind, logic [3:0] row, logic [15:0] word);
         operations++;
@@ -124,16 +136,18 @@ module wadi_seq_tb;
                 expected[row] = word;
                 known[row]    = 1'b1;
             end
-            OP_REGENERATE: begin
+            OP_REGENERATE, OP_ENROLL: begin
                 expected[row] = fingerprint[row];
                 known[row]    = 1'b1;
             end
             default: ;
         endcase
-        if (kind == OP_READ || kind == OP_REGENERATE) begin
+        if (kind != OP_WRITE) begin
             pending_rows.push_back(row);
             pending_words.push_back(expected[row]);
             pending_known.push_back(known[row]);
+            pending_enrollments.push_back(kind == OP_ENROLL);
+            pending_masks.push_back(16'h0000);
         end
     endfunction
 
@@ -171,31 +185,76 @@ module wadi_seq_tb;
     // Rows that the model reports as misused, where a reset may spoil the row it cuts
     int reports_allowed = 0;
 
-    // The row is in an unknown state afterwards, so it is regenerated again
-    task automatic reset_during_regeneration(logic [3:0] row, int cycles);
-        int reports_before;
-        issue(OP_REGENERATE, row, 16'h0000);
+    // The row is in an unknown state afterwards, so it is regenerated or enrolled again
+    task automatic reset_during(logic [1:0] kind, logic [3:0] row, int cycles);
+        int    reports_before;
+        string name = (kind == OP_ENROLL) ? "enrollment" : "regeneration";
+        issue(kind, row, 16'h0000);
         repeat (cycles - 1)
             @(negedge clk);
-        $display("reset %0d cycles into the regeneration of row %0d", cycles, row);
+        $display("reset %0d cycles into the %s of row %0d", cycles, name, row);
+        if (kind == OP_ENROLL && busy !== 1'b1)
+            fail("the enrollment was over before its reset");
         reports_before = macro.reports;
         #2 rst_n = 1'b0;
         known[row] = 1'b0;
         pending_rows.delete();
         pending_words.delete();
         pending_known.delete();
+        pending_enrollments.delete();
+        pending_masks.delete();
+        #1;
+        if ({busy, valid, enrolled, rdata, mask, a, wlen, hdroff, blgnd, wen, saen, d} !== '0
+            || pchb !== 1'b0)
+            fail("outputs not cleared by the reset");
         repeat (2)
             @(negedge clk);
         #2 rst_n = 1'b1;
         @(negedge clk);
         reports_allowed += macro.reports - reports_before;
-        issue(OP_REGENERATE, row, 16'h0000);
+        issue(kind, row, 16'h0000);
+    endtask
+
+    // An enrollment from idle, with its busy cycles and regenerations counted. A read error can be
+    // put on one column of one of its reads (counted from 1), which must set that column's mask bit
+    // and leave the majority alone.
+    int busy_cycles = 0;
+    int regenerations = 0;
+
+    task automatic enroll(logic [3:0] row, int error_read, int error_column);
+        int busy_before, regenerations_before;
+        while (busy !== 1'b0 || pending_rows.size() != 0)
+            @(negedge clk);
+        busy_before          = busy_cycles;
+        regenerations_before = regenerations;
+        issue(OP_ENROLL, row, 16'(random_word()));
+
+        if (error_read > 0) begin
+            $display("read error on column %0d of read %0d in the enrollment of row %0d", error_column,
+                     error_read, row);
+            pending_masks[pending_masks.size() - 1] = 16'h0001 << error_column;
+            repeat (error_read)
+                @(posedge saen);
+            flip = 16'h0001 << error_column;
+            @(negedge saen);
+            flip = '0;
+        end
+
+        while (pending_rows.size() != 0)
+            @(negedge clk);
+        @(negedge clk);
+        if (busy_cycles - busy_before != ENROLL_COUNT * REGENERATION_CYCLES - 1)
+            fail($sformatf("enrollment busy for %0d cycles, expected %0d", busy_cycles - busy_before,
+                           ENROLL_COUNT * REGENERATION_CYCLES - 1));
+        if (regenerations - regenerations_before != ENROLL_COUNT)
+            fail($sformatf("enrollment made %0d regenerations, expected %0d",
+                           regenerations - regenerations_before, ENROLL_COUNT));
     endtask
 
     // Counted bit by bit because $isunknown in Icarus 13 flags some known concatenations
-    function automatic int unknown_bits(logic [27:0] pins);
+    function automatic int unknown_bits(logic [44:0] pins);
         int count = 0;
-        for (int i = 0; i < 28; i++)
+        for (int i = 0; i < 45; i++)
             if (pins[i] !== 1'b0 && pins[i] !== 1'b1)
                 count++;
         return count;
@@ -207,10 +266,12 @@ module wadi_seq_tb;
     always @(negedge clk) begin
         int          row;
         logic [15:0] word;
-        logic [27:0] pins;
+        logic [15:0] expected_mask;
+        bit          enrollment;
+        logic [44:0] pins;
 
         if (rst_n && rst_n_was) begin
-            pins = {a, wlen, hdroff, blgnd, pchb, wen, saen, d, busy, valid};
+            pins = {a, wlen, hdroff, blgnd, pchb, wen, saen, d, busy, valid, enrolled, mask};
             if (unknown_bits(pins) != 0)
                 fail($sformatf("sequencer output unknown: %b", pins));
             if (blgnd && !hdroff)
@@ -219,19 +280,35 @@ module wadi_seq_tb;
                 fail("WEN and SAEN together");
             if (hdroff_was && !hdroff && (wlen || wlen_was))
                 fail("header released within a cycle of the wordline");
+            if (enrolled === 1'b1 && valid !== 1'b1)
+                fail("enrolled without valid");
+            if (busy === 1'b1)
+                busy_cycles++;
+            if (hdroff === 1'b1 && hdroff_was === 1'b0)
+                regenerations++;
         end
 
         if (rst_n && valid === 1'b1) begin
             if (pending_rows.size() == 0)
                 fail($sformatf("read data %h with no read outstanding", rdata));
             else begin
-                row  = pending_rows.pop_front();
-                word = pending_words.pop_front();
+                row           = pending_rows.pop_front();
+                word          = pending_words.pop_front();
+                enrollment    = pending_enrollments.pop_front();
+                expected_mask = pending_masks.pop_front();
+                if (enrolled !== enrollment)
+                    fail($sformatf("row %0d gave enrolled = %b, expected %b", row, enrolled, enrollment));
                 if (pending_known.pop_front()) begin
                     reads_checked++;
                     row_checked[row] = 1'b1;
                     if (rdata !== word)
                         fail($sformatf("row %0d read %h, expected %h", row, rdata, word));
+                    if (enrollment) begin
+                        enrollments_checked++;
+                        if (mask !== expected_mask)
+                            fail($sformatf("row %0d enrolled with mask %h, expected %h", row, mask,
+                                           expected_mask));
+                    end
                 end
             end
         end
@@ -270,8 +347,11 @@ module wadi_seq_tb;
     endtask
 
     initial begin
-        int reset_at [2];
-        int reset_cycles [2];
+        int         reset_at [2];
+        int         reset_cycles [2];
+        int         error_reads [3];
+        int         column;
+        logic [3:0] row;
 
         read_fingerprint();
         make_plan();
@@ -293,11 +373,38 @@ module wadi_seq_tb;
 
         foreach (plan_kinds[i])
             if (i == reset_at[0])
-                reset_during_regeneration(plan_rows[i], reset_cycles[0]);
+                reset_during(OP_REGENERATE, plan_rows[i], reset_cycles[0]);
             else if (i == reset_at[1])
-                reset_during_regeneration(plan_rows[i], reset_cycles[1]);
+                reset_during(OP_REGENERATE, plan_rows[i], reset_cycles[1]);
             else
                 issue(plan_kinds[i], plan_rows[i], 16'(random_word()));
+
+        // Enrollment alone, then written over and enrolled again back to back with another row
+        row = 4'(random_below(16));
+        enroll(row, 0, 0);
+        row = 4'(random_below(16));
+        issue(OP_WRITE, row, ~fingerprint[row]);
+        issue(OP_ENROLL, row, 16'h0000);
+        issue(OP_ENROLL, row + 4'd1, 16'h0000);
+        issue(OP_READ, row, 16'h0000);
+
+        // Read errors on the first read, which starts the counts, on the last, which goes straight
+        // to the outputs, and on one between
+        error_reads[0] = 1;
+        error_reads[1] = ENROLL_COUNT;
+        error_reads[2] = 2 + random_below(ENROLL_COUNT - 2);
+        foreach (error_reads[i]) begin
+            row    = 4'(random_below(16));
+            column = random_below(16);
+            enroll(row, error_reads[i], column);
+        end
+
+        // Resets in the discharge of the eighth regeneration and at a random cycle, with the mask
+        // of the last read error still up, each followed by a new enrollment
+        row = 4'(random_below(16));
+        reset_during(OP_ENROLL, row, 7 * REGENERATION_CYCLES + 4);
+        row = 4'(random_below(16));
+        reset_during(OP_ENROLL, row, 2 + random_below(ENROLL_COUNT * REGENERATION_CYCLES - 4));
 
         for (int r = 0; r < 16; r++)
             issue(OP_READ, 4'(r), 16'h0000);
@@ -313,8 +420,8 @@ module wadi_seq_tb;
             fail($sformatf("the model reported %0d misused rows outside the resets",
                            macro.reports - reports_allowed));
 
-        $display("%0d operations, %0d reads checked, %0d starts while busy", operations,
-                 reads_checked, busy_starts);
+        $display("%0d operations, %0d reads checked, %0d enrollments checked, %0d starts while busy",
+                 operations, reads_checked, enrollments_checked, busy_starts);
         $display("failures = %0d", failures);
         $finish(0);
     end
