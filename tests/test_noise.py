@@ -1,21 +1,48 @@
+import math
+
 import pytest
 
-from wadi.noise import flip_fraction, trip_point
-from wadi.waves import WaveError
+from wadi.noise import flip_fraction, flip_probability, latch_noise, tie_admittance
 
 
-def test_trip_point_of_a_linear_inverter():
-    sweep = [step * 0.01 for step in range(181)]
-    assert trip_point(sweep, [1.8 - 2 * v for v in sweep]) == pytest.approx(0.6)
-    assert trip_point(sweep, [1.2 - 3 * v for v in sweep]) == pytest.approx(0.3)
+def test_tie_admittance_known_answer():
+    conductance, capacitance = tie_admittance(10e-6, -3e-8, 1e6)
+    assert conductance == pytest.approx(20e-6)
+    assert capacitance == pytest.approx(2 * 3e-8 / (2 * math.pi * 1e6))
+    assert tie_admittance(10e-6, -6e-8, 2e6)[1] == pytest.approx(capacitance)
 
 
-def test_trip_point_needs_a_falling_output():
-    sweep = [step * 0.01 for step in range(181)]
-    with pytest.raises(WaveError):
-        trip_point(sweep, [v + 0.1 for v in sweep])
-    with pytest.raises(WaveError):
-        trip_point(sweep, [1.0])
+def test_tie_admittance_refuses_a_cell_that_does_not_regenerate():
+    with pytest.raises(ValueError):
+        tie_admittance(-1e-6, -3e-8, 1e6)
+    with pytest.raises(ValueError):
+        tie_admittance(1e-6, 3e-8, 1e6)
+    with pytest.raises(ValueError):
+        tie_admittance(1e-6, -3e-8, 0)
+
+
+def test_latch_noise_known_answer():
+    # S tau / C^2 with S = 2e-25 A^2/Hz, tau = 480 ps, C = 9.6 fF
+    sigma = latch_noise(2e-25, 20e-6, 9.6e-15)
+    assert sigma == pytest.approx(math.sqrt(2e-25 * 480e-12) / 9.6e-15, rel=1e-9)
+    assert sigma == pytest.approx(1.0206e-3, rel=1e-3)
+    assert latch_noise(4e-25, 20e-6, 9.6e-15) == pytest.approx(math.sqrt(2) * sigma)
+    assert latch_noise(2e-25, 40e-6, 9.6e-15) == pytest.approx(sigma / math.sqrt(2))
+    with pytest.raises(ValueError):
+        latch_noise(-1e-25, 20e-6, 9.6e-15)
+    with pytest.raises(ValueError):
+        latch_noise(2e-25, 0, 9.6e-15)
+
+
+def test_flip_probability_is_the_wedge_angle():
+    assert flip_probability(1.0, 1.0) == pytest.approx(0.25)
+    assert flip_probability(0.01, 1.0) == pytest.approx(0.01 / math.pi, rel=1e-4)
+    assert flip_probability(1.0, 0.01) == pytest.approx(0.5, abs=0.01)
+    assert flip_probability(0.0, 1.0) == 0.0
+    with pytest.raises(ValueError):
+        flip_probability(1.0, 0.0)
+    with pytest.raises(ValueError):
+        flip_probability(-1.0, 1.0)
 
 
 def test_small_noise_flips_in_proportion():

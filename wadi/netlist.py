@@ -17,22 +17,22 @@ def spice_number(text):
     return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
-def _cards(text):
+def cards(text):
     """The words of every card, continuation lines joined and comments left out."""
-    cards = []
+    joined = []
     for line in text.splitlines():
-        if line.startswith("+") and cards:
-            cards[-1] += " " + line[1:]
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
         elif line.strip() and not line.lstrip().startswith("*"):
-            cards.append(line.strip())
-    return [card.split() for card in cards]
+            joined.append(line.strip())
+    return [card.split() for card in joined]
 
 
 def subcircuits(text):
     """The card lines of every subcircuit, by lower-case name, with continuation lines joined."""
     found = {}
     current = None
-    for words in _cards(text):
+    for words in cards(text):
         keyword = words[0].lower()
         if keyword == ".subckt":
             current = words[1].lower()
@@ -77,7 +77,7 @@ def gate_source_copy(text, name, copy, values):
     """
     header = None
     body = []
-    for words in _cards(text):
+    for words in cards(text):
         keyword = words[0].lower()
         if header is None:
             if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():

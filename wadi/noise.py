@@ -1,20 +1,40 @@
-"""Trip points of a half-cell and the Hamming distance that noise adds to a mismatch decision."""
+"""The latch's noise at its metastable point, and the Hamming distance it adds to a mismatch decision."""
 
 import math
 
-from .waves import WaveError
+
+def tie_admittance(real, imaginary, frequency):
+    """Regenerative conductance gm - go and node capacitance C of a latch whose Q and QB are tied.
+
+    A unit voltage across the tie drives I = ((gm - go) - jwC) / 2 through it, so a cell that does
+    not regenerate (no positive real part) or a capacitance that is not positive is an error.
+    """
+    if frequency <= 0:
+        raise ValueError(f"frequency {frequency} must be positive")
+    conductance = 2 * real
+    capacitance = -2 * imaginary / (2 * math.pi * frequency)
+    if conductance <= 0 or capacitance <= 0:
+        raise ValueError(f"tie admittance {real} {imaginary}j does not regenerate")
+    return conductance, capacitance
 
 
-def trip_point(sweep, output):
-    """Input voltage at which an inverting half-cell's output equals its input."""
-    if len(sweep) != len(output) or len(sweep) < 2:
-        raise WaveError("sweep and output differ in length or are too short")
-    for index in range(1, len(sweep)):
-        before = output[index - 1] - sweep[index - 1]
-        after = output[index] - sweep[index]
-        if before > 0 >= after:
-            return sweep[index - 1] + before / (before - after) * (sweep[index] - sweep[index - 1])
-    raise WaveError("output never falls through the input")
+def latch_noise(density, conductance, capacitance):
+    """Noise sigma of a regenerating latch, referred to the split between Q and QB.
+
+    The tie carries half the difference of the two nodes' noise currents, so the difference has
+    density 4 S, and a latch that regenerates with tau = C / (gm - go) integrates it to a split of
+    variance 4 S tau / (4 C^2) = S tau / C^2.
+    """
+    if density < 0 or conductance <= 0 or capacitance <= 0:
+        raise ValueError(f"density {density}, conductance {conductance} and capacitance {capacitance}")
+    return math.sqrt(density * capacitance / conductance) / capacitance
+
+
+def flip_probability(sigma_noise, sigma_offset):
+    """Chance that one noisy decision differs from the noiseless one, over a normal offset."""
+    if sigma_noise < 0 or sigma_offset <= 0:
+        raise ValueError("noise must not be negative and the offset spread must be positive")
+    return math.atan(sigma_noise / sigma_offset) / math.pi
 
 
 def flip_fraction(sigma_noise, sigma_offset, steps=4000):
