@@ -4,16 +4,16 @@ TCLSH ?= tclsh
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists benches layout fingerprint crossings ones-bias model-bits plots test unit signoff clean
+.PHONY: all netlists benches layout fingerprint crossings ones-bias model-bits noise-hd flip-prob ageing plots test unit signoff clean
 all: netlists benches vvp tb layout
 
 include rtl/build.mk
 include tb/build.mk
 
-netlists: cells/wadi_core.spice cells/wadi_macro.spice
+netlists: cells/wadi_core.spice cells/wadi_core_wired.spice cells/wadi_macro.spice
 
 # Generated files are committed beside their scripts, and typed out again on every build.
-cells/wadi_core.spice cells/wadi_macro.spice &: cells/levels.tcl cells/card.tcl FORCE
+cells/wadi_core.spice cells/wadi_core_wired.spice cells/wadi_macro.spice &: cells/levels.tcl cells/card.tcl FORCE
 	$(TCLSH) cells/levels.tcl
 
 benches: benches/snm.sp benches/gentime.sp benches/macro.sp benches/sram.sp
@@ -84,6 +84,38 @@ model-bits: all
 	for corner in $(MODEL_CORNERS); do \
 	    $(PYTHON) -m wadi.model build/model-bits/spec/fingerprint $$corner model/fingerprint_$$corner.txt; \
 	done
+
+# Within-class distance with device noise on seeds 1 to 256 at every corner, and the latch estimate
+# beside it (outside CI; hd_within_noise is its smoke row). A run takes about 8 CPU-seconds at tt.
+NOISE_JOBS ?= 8
+noise-hd: all
+	$(SIGNOFF) sim signoff/wadi.toml noisy --corner tt,ss,sf,fs --samples 256 -j $(NOISE_JOBS) \
+	    --out build/noise-hd/noisy > build/noise-hd.log 2>&1
+	$(SIGNOFF) sim signoff/wadi.toml noisy --corner ff --samples 256 --at noise_step_ps=10 -j $(NOISE_JOBS) \
+	    --out build/noise-hd/noisy_ff >> build/noise-hd.log 2>&1
+	$(SIGNOFF) sim signoff/wadi.toml noise --corner tt,ss,ff,sf,fs --samples 2 -j $(NOISE_JOBS) \
+	    --out build/noise-hd/noise >> build/noise-hd.log 2>&1
+	grep -E '^(row hd_within_noise|noisy|noise) ' build/noise-hd.log
+
+# Flip probability of 64 seeded cells, each regenerated 16 times with noise at tt and ss, against
+# the latch estimate (outside CI)
+flip-prob: all
+	$(SIGNOFF) sim signoff/wadi.toml noisy --corner tt,ss --samples 64 --at noise_runs=16 -j $(NOISE_JOBS) \
+	    --out build/flip-prob/noisy > build/flip-prob.log 2>&1
+	$(SIGNOFF) sim signoff/wadi.toml noise --corner tt,ss --samples 2 -j $(NOISE_JOBS) \
+	    --out build/flip-prob/noise >> build/flip-prob.log 2>&1
+	$(PYTHON) -m wadi.flips build/flip-prob/noisy/spec/noisy build/flip-prob/noise/spec/noise
+
+# Within-class distance after NBTI ageing at 1.98 V and 85 C, holding the own bit or its inverse:
+# the critical shift of the winning load on seeds 1 to 256 at tt and ss, then the sweep of the
+# shift law (outside CI; the figures are recorded in the design notes and the datasheet's plot).
+AGEING_JOBS ?= 8
+ageing: all
+	$(SIGNOFF) sim signoff/wadi.toml ageing --corner tt,ss --samples 256 -j $(AGEING_JOBS) \
+	    --out build/ageing > build/ageing.log 2>&1
+	$(PYTHON) -m wadi.ageing build/ageing/spec/ageing build/ageing/ageing.csv tt ss > build/ageing/summary.txt
+	$(PYTHON) doc/ageing_plot.py build/ageing/ageing.csv doc/img/ageing.png
+	cat build/ageing/summary.txt
 
 # Datasheet plots and results table from the last signoff runs (outside CI; name the run)
 PLOT_RUN ?= the last signoff run of both configurations
