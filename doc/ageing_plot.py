@@ -13,8 +13,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-# The curves shown: both exponents at the 20 mV ten-year shift, and the 40 mV worst case at n = 0.25
-SHOWN = ((0.16, 20), (0.25, 20), (0.25, 40))
+# The curves shown: every ten-year shift of the sweep at n = 0.25
+SHOWN = ((0.25, 5), (0.25, 10), (0.25, 20), (0.25, 40))
 
 
 def main(argv):

@@ -31,14 +31,13 @@ by its read takes 13 cycles, and Q is captured on the edge that ends the last (t
     WEN       __--______________________   write D = 0 (initialise)
     WLEN      __--__--______________--__   write, discharge, read access
     HDROFF    ____------________________   row's header off: float, discharge, isolate
-    BLGND     ____------________________   bitlines grounded while the header is off
+    BLGND     ______----________________   bitlines grounded in discharge and isolate
     SAEN      ________________________--   sense; Q captured at its end
 
 P is the precharge, W the initialising write of zeros, F the float, D the discharge, I the
 isolation cycle (the wordline is down a full cycle before the header's release), R the release and
-A and S the read. Note that at the slow corner the decoder's delay lets the row's wordline stay high
-for a fraction of a nanosecond after BLGND rises at the start of the float cycle. The discharge that
-follows makes this harmless (see the design notes).
+A and S the read. BLGND waits for the discharge cycle, so the initialising write's wordline, which
+falls a decoder delay after the float begins, never meets grounded bitlines.
 
 A write is a precharge cycle and a WEN and WLEN cycle. A read is a precharge cycle, a WLEN cycle and
 a SAEN cycle. The sequencer takes a new start in the last cycle of an operation, so 16 writes and
@@ -207,10 +206,39 @@ The sequencer
 ``rtl/wadi_seq.sv`` goes through the kit's stock OpenROAD flow on sky130hd at 100 MHz
 (``flow/flow.tcl``) and is judged at the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C)
 Liberty corners one at a time with a 5% derate. It routes with no violation on an 87 um square die,
-with 1.62 ns of setup slack and 0.48 ns of hold slack at the slow corner and 6.52 ns and 0.15 ns at
+with 3.92 ns of setup slack and 0.47 ns of hold slack at the slow corner and 6.83 ns and 0.15 ns at
 the fast one (the parasitics are the platform's nominal extraction at both). Its own testbench runs it around the timed model
 with a fixed-seed random order of regenerations, writes and reads, a start while busy and a reset
 in the middle of a regeneration, and checks the pin protocol and every read word.
+
+An enrollment (op 3) regenerates and reads row ``addr`` ENROLL_COUNT times back to back (a
+parameter, odd and at least 15), which takes 13 x 15 = 195 cycles, 1.95 us at 100 MHz. Each read
+updates a count of ones and a disagreement flag for every column. The intermediate reads raise no
+``valid``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Meaning
+   * - op = 3
+     - in
+     - enroll row ``addr``
+   * - rdata[15:0]
+     - out
+     - after an enrollment, the majority of each column's reads, with the one-cycle ``valid``
+   * - mask[15:0]
+     - out
+     - columns that read both values in the last enrollment, held until the next one ends
+   * - enrolled
+     - out
+     - one-cycle strobe with ``valid`` at the end of an enrollment
+
+The sequencer's bench runs a full enrollment, two back to back after the row was written with its
+inverse, a read error injected on one column of one read (its flag sets and the majority holds),
+and resets in the middle of an enrollment followed by a new one. The timed model has no per-cell
+flip probabilities yet, so a mask from noise is not simulated.
 
 Using the timed model
 ---------------------
@@ -223,11 +251,98 @@ file. A row reads X until it is written or regenerated, and any use that would u
 (the header released while the wordline is high, a read during float or discharge, a write with
 BLGND high) leaves the affected cells X.
 
+Lifetime
+--------
+
+While a cell holds a value, the load pMOS on its high node has its gate at 0 V and ages by NBTI,
+which raises its threshold magnitude. A cell that keeps holding its own fingerprint bit weakens the
+load that won, so ageing pushes it towards a flip. A cell that holds the inverse weakens the load
+that lost, so its bit only grows firmer (Maes and van der Leest, "Countering the effects of silicon
+aging on SRAM PUFs", HOST 2014).
+
+We model the shift of the stressed load as a power law, dVth = A t^n. The kit publishes no NBTI
+figure, so the estimate is a sweep and not a measured property of the kit: n of 0.16 and 0.25, and
+a shift after ten years at 1.98 V and 85 C of 5, 10, 20 or 40 mV. The ageing bench
+(``benches/ageing.py``) finds, for each seeded cell, the least shift of the load that wins at the
+corner which turns the cell over, by halving in the fingerprint row with a source in series with
+each load's gate of the seeded cell (its own copy of the extracted netlist, to 0.25 mV). A cell
+aged by a shift beyond its critical shift has flipped.
+
+.. image:: img/ageing.png
+
+Within-class HD after ageing at 1.98 V and 85 C, against the bit enrolled at 1.8 V and 27 C, at
+n = 0.25 (``make ageing``, 256 seeds at tt and ss, extracted cell and loads, folder ``build/ageing``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ten-year shift
+     - Holding its own bit, tt: 1, 5, 10 years
+     - Own bit, ss
+     - Holding the inverse, tt and ss
+   * - 5 mV
+     - 5.9, 8.2, 10.5%
+     - 5.5, 7.4, 10.5%
+     - 0% at every age
+   * - 10 mV
+     - 12.1, 20.7, 26.6%
+     - 11.3, 19.5, 27.3%
+     - 0%
+   * - 20 mV
+     - 28.1, 39.8, 47.3%
+     - 28.5, 41.0, 48.4%
+     - 0%
+   * - 40 mV
+     - 53.5, 76.2, 84.0%
+     - 52.3, 72.7, 81.6%
+     - 0%
+
+At n = 0.16 the one-year figures are higher (6.6% at tt for the 5 mV sweep point) and the
+ten-year ones the same. The critical shift has a median of 21 mV at both corners, and its least
+value is at the search's resolution, so any real ageing flips the most balanced cells of a die
+that holds its own bits. Under the inverse the 6 cells of 256 whose ss bit already differs from the
+enrolled one come back to it once the shift passes their critical shifts of 0.75 to 2.0 mV, and no
+other cell moves.
+
+Storage policy
+~~~~~~~~~~~~~~
+
+The macro must hold the inverse of its enrolled bits whenever the identity is not in use. After each
+use (a reconstruction, which regenerates the rows), the controller writes every row with the
+bitwise inverse of its enrolled (decoded) word, by ordinary writes:
+
+#. Regenerate and read the rows (13 cycles each) and reconstruct the identity.
+#. Decode, so that the enrolled bits of every stable cell are known.
+#. Write row r with the inverse of its enrolled word, for r = 0 to 15 (2 cycles each, 32 cycles
+   in all).
+
+The inverse of the enrolled bits is written, not the inverse of the raw read. A few cells a die
+still read the other bit at an extreme of supply or temperature, and writing back the inverse of
+such a read would stress their enrolled winner, past offsets of about 1 mV, so they would flip for
+good. Masked cells may take either value.
+
+Acceleration factors
+~~~~~~~~~~~~~~~~~~~~
+
+A stress test at a higher temperature and supply stands for a longer use. The thermal and voltage
+acceleration factors are those of "Evaluation of 90nm 6T-SRAM as Physical Unclonable Function for
+Secure Key Generation in Wireless Sensor Nodes" (section III.E), with its activation energy of 0.5 eV
+and voltage exponent of 2.6 per volt:
+
+    TAF = exp((Ea / k) (1 / T_use - 1 / T_stress)),   VAF = exp(gamma (V_stress - V_use))
+
+with temperatures in kelvin. The time of use that a stress test stands for is TAF VAF times the
+stress time. ``wadi.ageing.acceleration_factor(t_use_k, v_use, t_stress_k, v_stress)`` gives the
+product, and refuses a temperature that looks like Celsius. For example, 1,000 hours at 125 C and
+1.98 V stand for 5,090 hours (0.58 years) of use at 85 C and 1.98 V (TAF 5.09, VAF 1). The paper's
+own case (40 C and 1.2 V in use, 80 C and 1.32 V in stress) gives 8.17, 1.37 and 11.2, which the unit
+tests check.
+
 Limitations
 -----------
 
 - Regenerating a row destroys its data.
 - The bits are taken before any trim or error correction.
-- The Hamming distance rows cover supply and temperature only, and noise is an estimate.
-- The model gives the mean row's generation time, and rows with an unusually balanced cell are slower.
+- The ageing figures rest on a swept threshold shift, not on a measured NBTI figure of the kit.
+- The model's generation time follows each row's weakest cell, floored for cells within a few nA of balance.
 - The dummy ring is not drawn.

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the specification, the plan,
 the locked limits and the tool notes. They worked by reading and hand arithmetic. Each row below is a
 failing case they showed, what the plan does about it now, and the test or run that covers it. A
-second reading of the plan added the last two rows.
+second reading of the plan added the next two rows, and a review of the landed macro, by reading
+and hand arithmetic, the last six.
 
 .. list-table::
    :header-rows: 1
@@ -108,3 +109,46 @@ second reading of the plan added the last two rows.
      - Rows model_fingerprint_file and model_fingerprint_rows of ``signoff/wadi.toml``, and
        ``tests/test_model.py``, where the model run with the typical file differs from every other
        corner's file.
+   * - model_tgen's margin depends on which seeds CI runs: the model gave every row the mean row's
+       time, and at ss seeds 1 to 8 of the core spread from 5.15 to 7.15 ns, so four of the six
+       seeds that CI does not run sat at 10.2 to 13.9%.
+     - serious
+     - Each row's time follows its own cells: the model bench reads every cell's imbalance by DC
+       analysis of a copy of the very core deck and seed, with sources added only, and applies a
+       decision law fitted on the row deck's 128 cells. The header's charge and an ordinary cell's
+       lag are measured apart, each in its own deck.
+     - The model bench (row model_tgen); the run on seeds 1 to 16 at ss recorded in the design
+       notes, 0.1 to 13.8%.
+   * - The model's fingerprint file was hardly checked: one cell a run, and model_row_errors compared
+       the model with the very file it loads.
+     - serious
+     - Each run checks a whole row of the corner's file, 16 fingerprint runs at seeds 16 r + 1 to
+       16 r + 16, with r from the run's seed.
+     - Row model_fingerprint_file. Its first run found the fs file out of date after a bench change
+       (design notes).
+   * - The decoder and the schematic core carried no wire loads, and the fingerprint bitlines left
+       out the column periphery.
+     - minor
+     - Floorplan estimates on the decoder's enable, predecode, WL and BCSW lines; a simulation
+       schematic of the core with its line loads, which ``cells/levels.tcl`` types out beside the bare
+       schematic that the core's LVS needs; 3.5 fF of idle column periphery on each fingerprint
+       bitline, from small-signal runs of one wadi_colpw and one wadi_sa. The estimates read 10 to 26%
+       below the extracted core's lines.
+     - ``cells/wadi_dec.spice``, ``cells/wadi_core_wired.spice`` and ``benches/fingerprint.py``, read
+       for this table; a ``--schematic`` fingerprint run reads the estimated loads.
+   * - The initialising write's wordline overlapped grounded bitlines for the decoder's delay (QB
+       dipped to 141 mV at ss), and the model allowed it.
+     - minor
+     - BLGND rises with the discharge cycle. The model's exemption became a strict check.
+     - The sequencer's bench (row logic_bench), and ``tests/test_model.py`` with the deliberate test
+       bug ``tests/cases/seq_blgnd_at_float.patch``, which the model reports.
+   * - Generation time was taken only from a core driven through fixed resistors.
+     - minor
+     - The macro bench also times the regenerated row from its BCSW as the real decoder drives it.
+     - Project row t_gen_decoder of ``signoff/wadi.toml`` at every corner (40 ns).
+   * - The sense-amplifier deck of the model drove its bitlines from ideal sources, and nothing held
+       the unselected wordlines during the checkerboard.
+     - minor
+     - The model's sense deck drives BL and BLB through 50 kohm onto the column's load. The sram bench
+       prints the highest unselected wordline.
+     - ``benches/model.py``, read for this table; project row wl_unselected (10% of VDD).

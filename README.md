@@ -49,7 +49,7 @@ The sequencer `rtl/wadi_seq.sv` runs at 100 MHz. A regeneration takes 13 cycles:
 | Phase | Pins | Cycles |
 | --- | --- | --- |
 | initialise | PCHB low, then WEN and WLEN with D = 0 | 2 |
-| float | HDROFF, BLGND | 1 |
+| float | HDROFF | 1 |
 | discharge | HDROFF, BLGND, WLEN | 1 |
 | isolate | HDROFF, BLGND | 1 |
 | release | none, PCHB low in the last cycle | 6 |
@@ -103,7 +103,7 @@ corner named, on the extracted core):
 | gentime | core alone, one row regenerated from driven BCSW and WL, 600 ns (ss) | 1.8 min |
 | snm | 200 cells in one DC sweep (tt) | 12 s |
 | symmetry | the cell's Q and QB capacitance, two small-signal runs | 1 s |
-| model | block decks for the model's figures, the fingerprint cell of the run's seed, the model in Icarus, the core's generation time (ss) | 1.5 min |
+| model | block decks and DC imbalance runs for the model's figures, one row of the fingerprint file as 16 fingerprint cells, the model in Icarus, the core's generation time (ss) | 1.7 min |
 | noise | 256 cells' trip points in one DC sweep, one half-cell's `.noise` (tt) | 18 s |
 | seq | block decks for the model's figures at tt, the sequencer's testbench and reset test in Icarus | 50 s |
 | flow | the sequencer through ORFS on sky130hd, then timing at the slow and fast corners (two cores) | 2.5 min |
@@ -123,18 +123,22 @@ and no row tests. The areas are in the datasheet: the cell is 14.1 um2 on its pi
     make crossings      # each block's shortest bench at the crossings of supply and temperature
     make ones-bias      # fraction of ones over 2,048 seeds drawn apart from CI's, with its interval
     make model-bits     # the timed model's fingerprint file of each corner, from the fingerprint bench
+    make noise-hd       # within-class distance with device noise, 256 seeds at every corner
+    make flip-prob      # flip probability of 64 cells regenerated 16 times with noise at tt and ss
+    make ageing         # within-class distance after NBTI ageing under both storage policies
     make plots          # the datasheet's plots and results table from the last signoff runs
 
 `make` alone builds the generated netlists, the generated decks, the co-simulated logic, the logic
-testbenches and the drawn layouts from source. The last four targets run outside CI. The results of
-`make crossings` and `make ones-bias` are recorded in `doc/design_notes.rst`, the files of
-`make model-bits` are committed in `model/`, and the output of `make plots` in `doc/img/` and
-`doc/results.rst`.
+testbenches and the drawn layouts from source. Every target after `make test` runs outside CI. The
+results of `make crossings`, `make ones-bias`, `make noise-hd`, `make flip-prob` and `make ageing`
+are recorded in `doc/design_notes.rst`, the files of `make model-bits` are committed in `model/`,
+and the output of `make plots` and the plot of `make ageing` in `doc/img/` and `doc/results.rst`.
 
 The project needs `signoff`, the sign-off tool installed on these machines, as well as ngspice with
-XSPICE and d_cosim, Icarus Verilog, Magic, Netgen and KLayout, Tcl and Python 3 with NumPy and
-pytest, OpenROAD-flow-scripts under `$FLOW_HOME`, and the SKY130 kit under `$PDK_ROOT`. `make plots`
-also needs matplotlib and KLayout's Python module. `signoff run` prints a verdict on its last line, and only SIGNOFF PASS is signed off.
+XSPICE and d_cosim, Icarus Verilog, Magic, Netgen and KLayout, Tcl, Python 3 with NumPy, pytest and
+galois (whose BCH codes, encoder and decoder serve the helper data), OpenROAD-flow-scripts under
+`$FLOW_HOME`, and the SKY130 kit under `$PDK_ROOT`. `make plots` and `make ageing` also need
+matplotlib and KLayout's Python module. `signoff run` prints a verdict on its last line, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which `make test` prints.
 
 ## Layout of the project
