@@ -4,7 +4,7 @@ import math
 import os
 import statistics
 
-from .bias import printed_in_run
+from .flips import runs_by_corner
 
 BOLTZMANN_EV = 8.617333262e-5
 ACTIVATION_EV = 0.5
@@ -87,18 +87,18 @@ YEARS = (1, 5, 10)
 
 def read_runs(folder, corner):
     """Critical shifts and flip flags of every seed of one corner, from an ageing bench's runs."""
-    prefix = f"{corner}_sample_"
-    runs = sorted((int(name[len(prefix):]), name) for name in os.listdir(folder) if name.startswith(prefix))
+    try:
+        runs = runs_by_corner(folder).get(corner)
+    except ValueError as error:
+        raise AgeingError(str(error)) from None
     if not runs:
         raise AgeingError(f"no runs of {corner} under {folder}")
     critical, flipped = [], []
-    for _, name in runs:
-        run = os.path.join(folder, name)
-        critical.append(float(printed_in_run(run, "critical_mv")))
-        flip = printed_in_run(run, "flip")
-        if flip not in ("0", "1"):
-            raise AgeingError(f"{run}: flip = {flip}")
-        flipped.append(flip == "1")
+    for sample, figures in runs:
+        if "critical_mv" not in figures or figures.get("flip") not in (0.0, 1.0):
+            raise AgeingError(f"{corner} sample {sample}: no critical_mv, or a flip other than 0 or 1")
+        critical.append(figures["critical_mv"])
+        flipped.append(figures["flip"] == 1.0)
     return critical, flipped
 
 

@@ -23,22 +23,14 @@ def wilson_interval(ones, count, z=1.96):
     return (centre - spread) / scale, (centre + spread) / scale
 
 
-def printed_in_run(folder, name):
-    """The text of the one value that a command bench's run printed as NAME = VALUE."""
-    path = os.path.join(folder, "command.log")
-    with open(path) as handle:
-        found = re.findall(rf"^{re.escape(name)} = (\S+)$", handle.read(), re.MULTILINE)
-    if len(found) != 1:
-        raise ValueError(f"{path}: no single {name} printed")
-    return found[0]
-
-
 def bit_of_run(folder):
     """The bit that one fingerprint run printed; a run that printed none, or two, is an error."""
-    found = printed_in_run(folder, "bit")
-    if found not in ("0", "1"):
-        raise ValueError(f"{os.path.join(folder, 'command.log')}: no single bit printed")
-    return int(found)
+    path = os.path.join(folder, "command.log")
+    with open(path) as handle:
+        found = re.findall(r"^bit = (\S+)$", handle.read(), re.MULTILINE)
+    if len(found) != 1 or found[0] not in ("0", "1"):
+        raise ValueError(f"{path}: no single bit printed")
+    return int(found[0])
 
 
 def main(argv):

@@ -44,6 +44,21 @@ def subcircuits(text):
     return found
 
 
+def subcircuit(text, name):
+    """The .subckt card's words and the body's cards of one subcircuit, continuation lines joined."""
+    header, body = None, []
+    for words in cards(text):
+        keyword = words[0].lower()
+        if header is None:
+            if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
+                header = words
+        elif keyword == ".ends":
+            return header, body
+        else:
+            body.append(words)
+    raise NetlistError(f"no complete subcircuit {name}")
+
+
 def net_capacitance(text, subcircuit, net):
     """Sum of every capacitor of a subcircuit with a terminal on the net, in farads.
 
@@ -75,19 +90,7 @@ def gate_source_copy(text, name, copy, values):
     between a new gate net and the gate's old net, so the device's gate is the old net plus the
     source. Every card stays in its place, so the copy draws its mismatch exactly as the original.
     """
-    header = None
-    body = []
-    for words in cards(text):
-        keyword = words[0].lower()
-        if header is None:
-            if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
-                header = words
-        elif keyword == ".ends":
-            break
-        else:
-            body.append(words)
-    else:
-        raise NetlistError(f"no complete subcircuit {name}")
+    header, body = subcircuit(text, name)
     wanted = {instance.lower(): value for instance, value in values.items()}
     lines = [" ".join([header[0], copy] + header[2:])]
     for words in body:

@@ -3,7 +3,7 @@
 import math
 import re
 
-from .netlist import NetlistError, cards
+from .netlist import NetlistError, subcircuit
 
 BOLTZMANN = 1.380649e-23
 
@@ -35,21 +35,6 @@ def channel_amplitude(drain_density, current, step):
     if current == 0:
         raise ValueError("no drain current to scale the noise by")
     return held_sigma(drain_density / abs(current), step)
-
-
-def subcircuit(text, name):
-    """The .subckt card's words and the body's cards of one subcircuit, continuation lines joined."""
-    header, body = None, []
-    for words in cards(text):
-        keyword = words[0].lower()
-        if header is None:
-            if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
-                header = words
-        elif keyword == ".ends":
-            return header, body
-        else:
-            body.append(words)
-    raise NetlistError(f"no complete subcircuit {name}")
 
 
 def transistors(text, name):
