@@ -96,6 +96,7 @@ noise-hd: all
 	$(SIGNOFF) sim signoff/wadi.toml noise --corner tt,ss,ff,sf,fs --samples 2 -j $(NOISE_JOBS) \
 	    --out build/noise-hd/noise >> build/noise-hd.log 2>&1
 	grep -E '^(row hd_within_noise|noisy|noise) ' build/noise-hd.log
+	! grep -E 'runs failed|not measured' build/noise-hd.log
 
 # Flip probability of 64 seeded cells, each regenerated 16 times with noise at tt and ss, against
 # the latch estimate (outside CI)
@@ -104,6 +105,7 @@ flip-prob: all
 	    --out build/flip-prob/noisy > build/flip-prob.log 2>&1
 	$(SIGNOFF) sim signoff/wadi.toml noise --corner tt,ss --samples 2 -j $(NOISE_JOBS) \
 	    --out build/flip-prob/noise >> build/flip-prob.log 2>&1
+	! grep -E 'runs failed|not measured' build/flip-prob.log
 	$(PYTHON) -m wadi.flips build/flip-prob/noisy/spec/noisy build/flip-prob/noise/spec/noise
 
 # Within-class distance after NBTI ageing at 1.98 V and 85 C, holding the own bit or its inverse:

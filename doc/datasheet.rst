@@ -120,15 +120,51 @@ temperature. The fraction of ones is near 0.47 at every corner. A larger draw of
 
 .. image:: img/split.png
 
-Device noise is estimated from ``.noise``, since the transient runs have none. The noise bench
-takes the cell's decision as that of its two half-cells at their trip points with VBC at three
-quarters of the supply. It measures the trip-point offset of 256 independently drawn cells in one
-DC sweep, and one half-cell's output noise at its trip point, referred to its input through its
-gain. The chance that two regenerations of one cell differ, averaged over the offset distribution,
-is the noise part of the within-class distance (row noise_hd_estimate). At tt the offset sigma is
-13.3 mV and the noise 0.39 mV, which gives 1.3%, and the five corners give 1.0% to 2.4%. This is
-an estimate, not a simulation of the regeneration with noise, and it is not added to the
-within-class rows.
+Device noise
+~~~~~~~~~~~~
+
+ngspice's devices are silent in transient, so the fingerprint rows cover supply and temperature
+only, and at tt they compare a run with itself. The noisy fingerprint bench (``benches/noisy.py``)
+adds seeded noise to the seeded cell of the fingerprint row, in its own copy of the extracted
+netlist. Each latch device gets a channel noise current, drain to source, of density 4kT gamma gm
+sized at the cell's own metastable point from ``.noise`` (Q and QB tied, VBC at 0.75 VDD), held in
+steps of 20 ps, or a fifth of the latch's regeneration time constant where that is shorter (10 ps at
+ff in the recorded run). The current
+scales with the square root of the device's drain current, so a device that carries none, as both
+nodes float near ground before the release, injects nothing. The noise seed is kept apart from the
+mismatch seed, and the corner's regenerations and the 1.8 V, 27 C one take different noise seeds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - HD with noise, 256 seeds
+     - Latch estimate of the noise part
+   * - tt
+     - 0.98%
+     - 3.3%
+   * - ss
+     - 2.1%
+     - 3.4%
+   * - ff
+     - 1.4%
+     - 5.2%
+   * - sf
+     - 0.20% (255 seeds, one run failed)
+     - 3.7%
+   * - fs
+     - 2.0%
+     - 2.8%
+
+The HD with noise is the pooled within-class distance of two noisy regenerations at the corner
+against one noisy regeneration at 1.8 V and 27 C (``make noise-hd``, extracted cell and loads,
+folder ``build/noise-hd``), so it holds both the corner's flips and the noise's. CI runs the smoke
+row hd_within_noise at tt and ss on 32 seeds. The latch estimate (row noise_hd_estimate) takes the
+tie current's density at the metastable point from ``.noise``, sigma^2 = S tau / (4 C^2), against
+the trip-point offset of 256 cells (13.3 mV at tt). It reads 1.3 to 4 times the bench. Regenerating
+64 seeded cells 16 times each (``make flip-prob``) gave a mean flip probability of 1.76% at tt and
+0.59% at ss, against 2.37% and 2.44% from the estimate. Most cells never flip, and the few that do
+lie near balance (tt seed 5 flipped 9 times in 16).
 
 Generation time and the timed model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -461,3 +461,89 @@ the code only, at the plan's figures; measured figures are not made yet). Enroll
 stay at 1.8 V and 27 C. A mask rotated by one cell still gives the right identity, because it moves
 only the few used cells beside masked ones, which the code corrects; reversed and inverted masks
 are refused (``tests/test_identity.py``).
+
+Gate-series noise moved the split at release
+--------------------------------------------
+
+The noisy fingerprint bench was planned with a seeded ``trrandom`` voltage in series with each gate
+of the seeded cell, 4kT gamma / gm at its trip point, so that a device that is off injects nothing.
+It failed its own check: the split of Q and QB at the release instant moved by 11 mV against the
+1.3 mV (a tenth of the 13.3 mV offset sigma) allowed (seed 1, tt, 5 ps step, a hand run of an
+earlier revision of ``benches/noisy.py``). The source moves the whole gate, and the pull-down's large
+gate capacitance couples each held sample into the floating storage node, which is the very
+integration the plan meant to avoid. The bench now injects each latch device's noise as a channel
+current from drain to source, c (Id^2 + 1e-24)^(1/4) u, with u a unit ``trrandom`` source and c set
+so that the density equals the device's own ``.noise`` density (4kT gamma gm) at the cell's
+metastable point. The current follows the square root of the drain current, which keeps the density
+right wherever gm / Id is constant, and a device that carries no current injects none. The split at
+release then moved by 0.002 to 0.33 mV at every corner (``make noise-hd``). A current proportional to
+Id instead reached four sigmas of its samples at ss with 10 ps steps and one run hung for 15 minutes.
+
+Three more faults of the first noisy runs were mended. A sample that changed exactly on the
+release's PULSE corner gave ``timestep too small``, so the samples now change half a step off the
+edges. KLU stalled on the current-controlled sources, so the noisy deck uses the default solver.
+``trrandom`` sets a breakpoint at every step to the end of the run, so each regeneration is paused
+once the cell's split passes 0.3 V (at most 20 ns after release) and the sources are turned off; a
+fixed 4 ns window had left one ss cell undecided at 5.9 mV.
+
+The latch's regeneration time constant at the metastable point (``signoff sim signoff/wadi.toml
+noise --corner tt,ss,ff,sf,fs --samples 2``, extracted cell) is 0.55 to 0.78 ns at tt, 84 ps at ff,
+0.36 ns at fs, 1.2 ns at sf and 47 to 82 ns at ss, where 0.75 VDD is 1.215 V and the latch barely
+regenerates, so the plan's figure of about 30 ps does not hold at any corner. The step is 20 ps, or
+a fifth of the time constant where that is shorter, and every run checks it. The first ``make
+noise-hd`` failed every ff run on that check, before the step adapted, and ff was run again at 10 ps
+(``--at noise_step_ps=10``). At tt the split 1 ns after release spread alike at 5, 10 and 20 ps (12.4,
+12.1 and 12.5 mV for seed 1 over 48 regenerations each). The same run failed sf seed 84 on a check
+that the corner and 1.8 V, 27 C give sources to the same devices; the devices are now chosen by
+their gate, and a rerun of that seed gave no flip. Flicker noise is left out.
+
+Noise figures
+-------------
+
+``make noise-hd`` (folders ``build/noise-hd/noisy`` for tt, ss, sf and fs and
+``build/noise-hd/noisy_ff`` for ff, extracted cell and loads) gave a pooled within-class distance
+with noise on 256 seeds of 0.98% at tt, 2.15% at ss, 1.37% at ff, 0.20% at sf (255 seeds) and
+1.95% at fs. Each seed's figure is two noisy regenerations at the corner against one noisy one at
+1.8 V and 27 C, so it holds the corner's flips too (ss has 2.3% without noise). The smoke row of CI
+(32 seeds) adds about 8 CPU-minutes.
+
+The latch estimate (``signoff sim signoff/wadi.toml noise --corner tt,ss,ff,sf,fs --samples 2``,
+folder ``build/noise-hd/noise``) takes the offsets from the tie currents of 256 extracted cells and
+the noise from the tie current's density at the metastable point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Offset sigma
+     - Noise sigma
+     - Estimated HD
+   * - tt
+     - 13.3 mV
+     - 1.00 mV
+     - 3.4%
+   * - ss
+     - 12.3 mV
+     - 0.95 mV
+     - 3.4%
+   * - ff
+     - 11.0 mV
+     - 1.28 mV
+     - 5.2%
+   * - sf
+     - 13.5 mV
+     - 1.11 mV
+     - 3.7%
+   * - fs
+     - 13.4 mV
+     - 0.85 mV
+     - 2.8%
+
+The old half-cell estimate gave 0.39 mV and 1.3% at tt. ``make flip-prob`` regenerated 64 seeded
+cells 16 times each (``signoff sim signoff/wadi.toml noisy --corner tt,ss --samples 64 --at
+noise_runs=16``, then ``python3 -m wadi.flips``, folder ``build/h3/flip-prob``): the mean flip
+probability was 1.76% at tt and 0.59% at ss, against 2.37% and 2.44% from the estimate, and the pair
+distance 1.85% and 0.99% against 3.35% and 3.45%. Only seeds 5 (9 of 16), 33 (8 of 16) and 61 (1 of
+16) flipped at tt, and 11 (4 of 16) and 61 (2 of 16) at ss. The transient reads below the estimate,
+1.4 times at tt and about 4 times at ss, because the decision is taken while VBC rises, not at the
+static point of 0.75 VDD, and with so few flipping cells the figure is uncertain.

@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the specification, the plan,
 the locked limits and the tool notes. They worked by reading and hand arithmetic. Each row below is a
 failing case they showed, what the plan does about it now, and the test or run that covers it. A
-second reading of the plan added the next two rows, and a review of the landed macro, by reading
-and hand arithmetic, the last six.
+second reading of the plan added the next two rows. A review of the landed macro and of the second
+phase's plan, by reading and hand arithmetic, added the last thirteen.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,49 @@ and hand arithmetic, the last six.
      - The model's sense deck drives BL and BLB through 50 kohm onto the column's load. The sram bench
        prints the highest unselected wordline.
      - ``benches/model.py``, read for this table; project row wl_unselected (10% of VDD).
+   * - No HD row held device noise, and tt compared a noiseless run with itself, so it read 0 whatever
+       the noise.
+     - serious
+     - A noisy fingerprint bench with seeded noise on the seeded cell in its own netlist copy, and
+       different noise seeds for the corner and for 1.8 V, 27 C.
+     - Project row hd_within_noise (tt and ss, 32 seeds) in CI; ``make noise-hd`` on 256 seeds at
+       every corner, recorded in the datasheet.
+   * - Current noise sources on Q and QB would measure themselves: both nodes float on 6.6 fF in the
+       isolate window and integrate the held samples by 10 to 30 mV.
+     - serious
+     - The noise is a channel current that scales with the square root of each device's drain
+       current, so a device that carries none injects nothing. This departs from the plan's
+       gate-series voltage source (design notes).
+     - ``tests/test_noisy.py``: at zero amplitude the bit is the noiseless one, and with the noise on
+       the split at release moves by under a tenth of the offset sigma.
+   * - The ``.noise`` estimate was a static half-cell's, two to three times too low for a latch, and
+       a coarse source step would pass only part of the band.
+     - serious
+     - A latch estimate from the tie current's density at the metastable point; the source step at
+       most a fifth of the regeneration time constant, checked in every run.
+     - Row noise_hd_estimate; ``tests/test_noisy.py`` (the held source's density against its
+       ``.noise`` figure); ``make flip-prob``, recorded.
+   * - A seed does not name the same cell in two decks, so an ageing or noise copy built from another
+       deck would age or shake a third cell.
+     - serious
+     - Every per-cell figure is taken in the deck it is compared with: the noise, ageing and model
+       copies add sources to the very netlist of the run, and nothing else.
+     - Row ageing_zero_shift (8 seeds at tt), the zero-amplitude test of the noisy bench, and the
+       model bench's ``imbalance_sign_errors``.
+   * - The identity's failure rate from 256 seeds was optimistic: over dies Binomial(246, 1.37%) at
+       t = 10 fails 6.8e-4 of the time.
+     - serious
+     - Binomial over dies at the upper 95% bound of the pooled error, sized at the one-in-a-million
+       mask count, with one-die figures labelled so.
+     - ``wadi/failure.py`` and ``tests/test_identity.py`` (6.76e-4 worked by hand); the measured
+       figures over 2,048 seeds are not made yet and stand in ``signoff/pending``.
+   * - The noisy and identity runs would blow the CPU budget (640 CPU-minutes at R = 15).
+     - serious
+     - CI runs the smoke row only; flip probabilities, ageing and the full noise figure are make
+       targets.
+     - The clean-clone CI time in the design notes.
+   * - Writing back the inverse of a raw read ages the few unstable cells the wrong way.
+     - minor
+     - The write-back stores the inverse of the enrolled, decoded bits.
+     - ``make ageing`` ages each cell by the bit it was enrolled with; the datasheet's lifetime
+       section.

@@ -104,7 +104,10 @@ corner named, on the extracted core):
 | snm | 200 cells in one DC sweep (tt) | 12 s |
 | symmetry | the cell's Q and QB capacitance, two small-signal runs | 1 s |
 | model | block decks and DC imbalance runs for the model's figures, one row of the fingerprint file as 16 fingerprint cells, the model in Icarus, the core's generation time (ss) | 1.7 min |
-| noise | 256 cells' trip points in one DC sweep, one half-cell's `.noise` (tt) | 18 s |
+| noise | the tie currents of 256 extracted cells in one operating point, the tie's `.noise` at the metastable point (tt) | 11 s |
+| noisy | the fingerprint row with channel noise on the seeded cell: sizing, one noiseless and three noisy regenerations (tt) | 8 s |
+| ageing | the fingerprint row, then the seeded cell's critical load shift by ten halvings (tt) | 12 s |
+| identity | enrollment and reconstruction of the committed statistical die, Python alone | 13 s |
 | seq | block decks for the model's figures at tt, the sequencer's testbench and reset test in Icarus | 50 s |
 | flow | the sequencer through ORFS on sky130hd, then timing at the slow and fast corners (two cores) | 2.5 min |
 
