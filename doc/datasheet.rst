@@ -102,9 +102,10 @@ Every figure below comes from ``signoff run`` on the two configurations: ``signo
 (the macro, with its drawn blocks simulated from their extraction) and ``signoff/wadi_core.toml``
 (the drawn core alone, with DRC and LVS). Each cell gives the worst figure at that corner, and the
 last column says what netlist it comes from. Mismatch rows use the kit's mismatch models with seeds
-1 to N, the same at every corner. Transient runs carry no device noise, so the Hamming distance rows
-cover supply and temperature only, and each corner's bits are compared with the same process at
-1.8 V and 27 C (so tt, compared with itself, gives 0).
+1 to N, the same at every corner. Transient runs carry no device noise, so the locked Hamming
+distance rows cover supply and temperature only, and each corner's bits are compared with the same
+process at 1.8 V and 27 C (so tt, compared with itself, gives 0). Row hd_within_noise adds seeded
+device noise (see the noise section below).
 
 .. include:: results.rst
 
@@ -215,13 +216,13 @@ ngspice's own settings (see the design notes).
      - Supply energy at tt
      - Bench
    * - Regeneration and read of one row (13 cycles)
-     - 0.32 pJ a bit, 5.1 pJ a row
+     - 0.33 pJ a bit, 5.3 pJ a row
      - macro, seeds 1 and 2
    * - Write of one 16-bit word (2 cycles)
-     - 2.7 pJ
+     - 2.9 pJ
      - sram, seeds 1 and 2
    * - Read of one 16-bit word (3 cycles)
-     - 3.1 pJ
+     - 3.2 pJ
      - sram, seeds 1 and 2
 
 Area

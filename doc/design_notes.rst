@@ -547,3 +547,17 @@ distance 1.85% and 0.99% against 3.35% and 3.45%. Only seeds 5 (9 of 16), 33 (8 
 16) flipped at tt, and 11 (4 of 16) and 61 (2 of 16) at ss. The transient reads below the estimate,
 1.4 times at tt and about 4 times at ss, because the decision is taken while VBC rises, not at the
 static point of 0.75 VDD, and with so few flipping cells the figure is uncertain.
+
+CI time with the second phase's rows
+------------------------------------
+
+The ``.ci/run`` on a clean clone of commit 2329332 with an empty HOME took 26.3 minutes on 8 cores
+(182 CPU-minutes) and ended SIGNOFF PASS in both configurations, against 19.2 minutes (136
+CPU-minutes) for commit 1172656 on this machine. The macro's configuration spent 23.8 minutes in its
+rows on seven cores and the core's 22 minutes on one, and no run was killed for memory (the largest
+resident set was 2.7 GB). The new rows' own runs account for about 16 CPU-minutes: the noisy smoke
+row about 8 (64 runs), the model's 16 fingerprint runs and DC imbalance runs about 5 over its 10
+runs, the ageing row about 1.6, and the identity row and the helper data's tests (galois compiles its
+fields on first use) under 1. The rest of the rise was not apportioned to benches, since signoff
+keeps no CPU time per run. This leaves under 4 minutes of the 30-minute aim, so the drawn periphery
+must find its time in the benches.

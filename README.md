@@ -63,22 +63,27 @@ each other with no idle cycle, and 16 writes and 16 reads take 80 cycles.
 
 The datasheet, `doc/datasheet.rst`, gives every row of the specification at every corner with its
 limit, the netlist it comes from and the run that made it, with its plots, the energy of each
-operation and the areas. In short, from the `.ci/run` on a clean clone of commit 99befe6:
+operation and the areas. In short, from the `.ci/run` on a clean clone of commit 2329332:
 
 | Row | Limit | Worst figure | Netlist |
 | --- | --- | --- | --- |
 | Whole macro regenerates row 5 and reads it: bits unlike the settled cells, other rows disturbed (2 seeds) | 0 | 0 at every corner | extracted core, schematic periphery |
-| Within-class fractional HD, 256 seeds, supply and temperature | at most 12% (stretch 6%) | 2.3% (ss) | extracted cell and loads |
-| Part of the HD that device noise adds (estimate from `.noise`, 256 cells) | at most 12% (own row) | 2.4% (ff) | schematic half-cell |
-| Fraction of ones, 256 seeds | 0.40 to 0.60 | 0.465 (tt) to 0.484 (ss) | extracted cell and loads |
+| Within-class fractional HD, 256 seeds, supply and temperature | at most 12% (stretch 6%) | 3.1% (fs) | extracted cell and loads |
+| Within-class HD with device noise, 32 seeds, tt and ss (own row; 256 seeds at every corner in the datasheet) | at most 12% (target 6%) | 1.6% (ss) | extracted cell and loads, with channel noise |
+| Part of the HD that device noise adds, latch estimate from `.noise` | at most 12% (own row) | 5.2% (ff) | extracted cell |
+| Fraction of ones, 256 seeds | 0.40 to 0.60 | 0.461 (tt) to 0.484 (ss) | extracted cell and loads |
 | Generation time at ss, 1.62 V (2 seeds) | at most 40 ns | 6.9 ns (-40 C), 4.6 ns (85 C) | extracted core |
-| Energy per generated and read bit (2 seeds) | at most 1 pJ | 0.32 pJ (tt) | extracted core, schematic periphery |
+| Generation time through the decoder, every corner (own row) | at most 40 ns | 7.6 ns (ss) | extracted core, schematic periphery |
+| Energy per generated and read bit (2 seeds) | at most 1 pJ | 0.33 pJ (tt) | extracted core, schematic periphery |
 | Checkerboard bits in error, all 16 rows (2 seeds) | 0 | 0 at every corner | extracted core, schematic periphery |
+| Highest unselected wordline during the checkerboard (own row) | at most 10% of VDD | 1.5% (ff) | extracted core, schematic periphery |
 | Read SNM at 1.62 V, mean minus 4 sigma, 200 cells | at least 50 mV (stretch 80 mV) | 320 mV (sf) | schematic |
-| Model's generation time against the extracted core, same corner and seed | at most 15% | 6.1% (sf) | model and extracted core |
-| Model's fingerprint file and rows against the transistors | 0 (own rows) | 0 at every corner | model and extracted cell |
+| Model's generation time against the extracted core, same corner and seed | at most 15% | 7.0% (ff) | model and extracted core |
+| Model's fingerprint file (one whole row a run) and rows against the transistors | 0 (own rows) | 0 at every corner | model and extracted cell |
+| Ageing bench's netlist copy at zero shift against the fingerprint bench, 8 seeds (own row) | 0 | 0 | extracted cell and loads |
+| Identity bits in error after correction, committed statistical die (own row) | 0 | 0 | Python alone |
 | Sequencer's testbench around the model, failed checks; unknown outputs after reset | 0; 0 | 0; 0 | RTL and model in Icarus |
-| Sequencer through ORFS on sky130hd at 100 MHz: violations; worst setup and hold slack, slow and fast, 5% derate | 0; at least 0 | 0; 1.62 and 0.48 ns slow, 6.52 and 0.15 ns fast | routed sequencer |
+| Sequencer through ORFS on sky130hd at 100 MHz: violations; worst setup and hold slack, slow and fast, 5% derate | 0; at least 0 | 0; 3.92 and 0.47 ns slow, 6.83 and 0.15 ns fast | routed sequencer |
 | C(Q) against C(QB) of the cell | within 1% (own row) | 0.24% | extracted cell |
 | Core: DRC (KLayout deck and Magic), LVS | clean, match | clean, match | drawn core |
 
@@ -87,10 +92,13 @@ the kit's device generators by the scripts in `layout/`, and every bench that si
 header, a grounding pair or the core uses their extraction (capacitance only). The decoder, the
 column periphery and the sense amplifiers are schematic, with estimated wire loads. The read margin
 is taken on the schematic half-cell, as the specification asks. Mismatch rows use the kit's mismatch
-models with fixed seeds 1 to N, the same at every corner. Transient runs carry no device noise, so the
-Hamming distance covers supply and temperature only, and each corner's bits are compared with the
-same process at 1.8 V and 27 C (so at tt the bits are compared with themselves and the distance is 0
-by construction). The noise part is an estimate from `.noise` (row noise_hd_estimate).
+models with fixed seeds 1 to N, the same at every corner. ngspice's devices are silent in transient,
+so the locked Hamming distance rows cover supply and temperature only, and each corner's bits are
+compared with the same process at 1.8 V and 27 C (so at tt the distance is 0 by construction). The
+noisy fingerprint bench adds seeded channel noise to the seeded cell in its own copy of the
+extracted netlist (row hd_within_noise), and the latch estimate from `.noise` stands beside it (row
+noise_hd_estimate). The ageing estimate, the helper data and the sequencer's enrollment mode are
+described in the datasheet.
 
 The benches are single-threaded. Measured CPU time for one run on one core (from `signoff sim` at the
 corner named, on the extracted core):
@@ -111,13 +119,15 @@ corner named, on the extracted core):
 | seq | block decks for the model's figures at tt, the sequencer's testbench and reset test in Icarus | 50 s |
 | flow | the sequencer through ORFS on sky130hd, then timing at the slow and fast corners (two cores) | 2.5 min |
 
-That whole `.ci/run`, both configurations side by side, took 16.8 minutes on 8 cores (119
-CPU-minutes) on a clean clone of commit acecbf8, against the aim of 30. The same benches on commit
-99befe6 took 30.2 minutes (188 CPU-minutes) on an earlier machine of the same kind, so run times
-differ by about a third between machines, and the times above come from the earlier ones. Both
-configurations ended SIGNOFF PASS; `signoff/pending` holds only the dummy ring, which is not drawn
-and no row tests. The areas are in the datasheet: the cell is 14.1 um2 on its pitch and the core
-4,068 um2.
+That whole `.ci/run`, both configurations side by side, took 26.3 minutes on 8 cores (182
+CPU-minutes) on a clean clone of commit 2329332 with an empty HOME, against the aim of 30. The same
+run of commit 1172656 on this machine took 19.2 minutes (136 CPU-minutes). The per-run times above
+come from earlier machines except those of the noise, noisy, ageing and identity benches, and run
+times differ by about a third between machines. Both configurations ended SIGNOFF PASS.
+`signoff/pending` holds the parts not built yet (the dummy ring, the drawn periphery's
+configurations, the measured identity figures and the model's enrollment support) and the helper
+data's sizing at the plan's figures. The areas are in the datasheet: the cell is 14.1 um2 on its
+pitch and the core 4,068 um2.
 
 ## Use
 
