@@ -1,14 +1,15 @@
 // wadi_seq: sequencer for the wadi-print macro
 //
-// A one-cycle start launches a write, a read, a regeneration or an enrollment of row addr, and every
+// A one-cycle start, taken in idle or in the last cycle of an operation (where busy is low) and only
+// while lock is low, launches a write, a read, a regeneration or an enrollment of row addr, and every
 // step of it lasts the number of cycles set by its parameter. A regeneration writes the row to zero,
 // floats its cell supply, grounds the bitlines as it raises the wordline, drops the wordline a cycle
 // before it releases the header and grounding pair, then precharges and reads the new row onto rdata
 // with a one-cycle valid. An enrollment runs ENROLL_COUNT regenerations back to back and counts the
 // ones of each column, then gives the majority on rdata with valid, the columns that read both values
-// on mask (held until the next enrollment ends) and a one-cycle enrolled. Busy is low only in idle and
-// in the last cycle of an operation, where a start goes straight into the next precharge, and every
-// output comes straight from a flop.
+// on mask (held until the next enrollment ends) and a one-cycle enrolled. Lock never stops an
+// operation under way, but rdata and mask read zero from the first edge that samples it high until
+// the next result after it falls, and every output comes straight from a flop.
 
 `timescale 1ns / 1ps
 
@@ -28,6 +29,7 @@ module wadi_seq #(
     input  logic        rst_n,
 
     input  logic        start,
+    input  logic        lock,
     input  logic [1:0]  op,
     input  logic [3:0]  addr,
     input  logic [15:0] wdata,
@@ -68,10 +70,10 @@ module wadi_seq #(
         $fatal(1, "wadi_seq: every step needs at least one cycle");
     end
 
-    // The helper data's code is sized for a mask taken over at least 15 regenerations, and an odd
-    // count leaves no tie in the vote.
-    if (ENROLL_COUNT < 15 || ENROLL_COUNT % 2 == 0) begin : g_bad_enroll_count
-        $fatal(1, "wadi_seq: ENROLL_COUNT must be odd and at least 15");
+    // The helper data's code is sized at the mask rate of 15 regenerations, and more would mask more
+    // cells than that rate allows for.
+    if (ENROLL_COUNT != 15) begin : g_bad_enroll_count
+        $fatal(1, "wadi_seq: ENROLL_COUNT must be 15, the count the code is sized for");
     end
 
     typedef enum logic [3:0] {
@@ -93,6 +95,7 @@ module wadi_seq #(
     logic                   reading, reading_next;
     logic [15:0]            data, data_next;
     logic [3:0]             row_next;
+    logic                   launch;
 
     // Enrollment
     logic                         enrolling, enrolling_next;
@@ -145,6 +148,10 @@ module wadi_seq #(
     // An enrollment counts its reads down, the one under way included
     assign another = enrolling && rounds != VOTE_WIDTH'(1);
 
+    // Lock refuses a start but never cuts an operation short, because dropping WLEN, HDROFF and
+    // BLGND on one edge is the early-release hazard and a regenerated row would miss its write-back.
+    assign launch = start && !lock && ready(step, count, regenerate, reading, another);
+
     // Votes with this read
     //
     // A column that has agreed so far read a one every time if its count is above zero and a zero
@@ -173,7 +180,7 @@ module wadi_seq #(
         data_next       = data;
         row_next        = a;
 
-        if (start && ready(step, count, regenerate, reading, another)) begin
+        if (launch) begin
             step_next       = PRECHARGE;
             count_next      = length(PRECHARGE);
             regenerate_next = (op == OP_REGENERATE) || (op == OP_ENROLL);
@@ -264,6 +271,12 @@ module wadi_seq #(
                         enrolled <= 1'b1;
                     end
                 end
+            end
+
+            // An operation that ends under lock still gives valid and enrolled, with zero data
+            if (lock) begin
+                rdata <= '0;
+                mask  <= '0;
             end
         end
     end

@@ -27,6 +27,7 @@ module wadi_model_tb;
         .clk    (clk),
         .rst_n  (rst_n),
         .start  (start),
+        .lock   (1'b0),
         .op     (op),
         .addr   (addr),
         .wdata  (16'h0000),

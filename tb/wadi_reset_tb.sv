@@ -13,6 +13,7 @@ module wadi_reset_tb;
     logic        clk;
     logic        rst_n;
     logic        start;
+    logic        lock;
     logic [1:0]  op;
     logic [3:0]  addr;
     logic [15:0] wdata;
@@ -28,6 +29,7 @@ module wadi_reset_tb;
         .clk      (clk),
         .rst_n    (rst_n),
         .start    (start),
+        .lock     (lock),
         .op       (op),
         .addr     (addr),
         .wdata    (wdata),
@@ -86,7 +88,7 @@ module wadi_reset_tb;
         // reset with every other input unknown, the clock included
         rst_n = 1'b0;
         clk   = 1'bx;
-        {start, op, addr, wdata, q} = 'x;
+        {start, lock, op, addr, wdata, q} = 'x;
         #1 sample();
         #(PERIOD_NS) sample();
 
@@ -97,12 +99,12 @@ module wadi_reset_tb;
 
         // random inputs
         repeat (RANDOM_CYCLES) begin
-            {start, op, addr, wdata, q} = {random_word(), random_word()};
+            {start, lock, op, addr, wdata, q} = {random_word(), random_word()};
             cycle();
         end
 
         // idle inputs, reset released mid-cycle
-        {start, op, addr, wdata, q} = '0;
+        {start, lock, op, addr, wdata, q} = '0;
         #(PERIOD_NS / 2 - 1) clk = 1'b1;
         #1 sample();
         #2 rst_n = 1'b1;

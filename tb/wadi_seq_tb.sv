@@ -19,6 +19,7 @@ module wadi_seq_tb;
     logic        clk   = 1'b0;
     logic        rst_n = 1'b0;
     logic        start = 1'b0;
+    logic        lock  = 1'b0;
     logic [1:0]  op    = OP_READ;
     logic [3:0]  addr  = '0;
     logic [15:0] wdata = '0;
@@ -37,6 +38,7 @@ module wadi_seq_tb;
         .clk      (clk),
         .rst_n    (rst_n),
         .start    (start),
+        .lock     (lock),
         .op       (op),
         .addr     (addr),
         .wdata    (wdata),
@@ -128,6 +130,7 @@ module wadi_seq_tb;
     int          operations = 0;
     int          busy_starts = 0;
     int          enrollments_checked = 0;
+    int          locked_starts = 0;
 
     function automatic void accepted(logic [1:0] kind, logic [3:0] row, logic [15:0] word);
         operations++;
@@ -167,8 +170,9 @@ module wadi_seq_tb;
         start = 1'b0;
     endtask
 
-    // Called at a falling edge; returns at a falling edge once the sequencer took the start
-    task automatic issue(logic [1:0] kind, logic [3:0] row, logic [15:0] word);
+    // Called at a falling edge; returns at the next falling edge, where every operation that the
+    // sequencer took is busy in its precharge
+    task automatic launch(logic [1:0] kind, logic [3:0] row, logic [15:0] word);
         while (busy !== 1'b0)
             @(negedge clk);
         start = 1'b1;
@@ -177,7 +181,15 @@ module wadi_seq_tb;
         wdata = word;
         @(negedge clk);
         start = 1'b0;
-        accepted(kind, row, word);
+        if (busy === 1'b1)
+            accepted(kind, row, word);
+        else
+            fail($sformatf("start of op %0d on row %0d not taken", kind, row));
+    endtask
+
+    // The same, sometimes followed by a start while busy
+    task automatic issue(logic [1:0] kind, logic [3:0] row, logic [15:0] word);
+        launch(kind, row, word);
         if (random_below(3) == 0 && busy === 1'b1)
             start_while_busy();
     endtask
@@ -215,33 +227,63 @@ module wadi_seq_tb;
         issue(kind, row, 16'h0000);
     endtask
 
-    // An enrollment from idle, with its busy cycles and regenerations counted. A read error can be
-    // put on one column of one of its reads (counted from 1), which must set that column's mask bit
-    // and leave the majority alone.
+    // An enrollment from idle, with its busy cycles and regenerations counted. Read errors can be
+    // put on some columns in some of its reads (bit i of error_reads for read i): an error sets the
+    // column's mask bit, and errors in more than half of the reads flip its majority. Lock can rise
+    // in the sense of read lock_read (0 for never) with a start held high until the enrollment is
+    // over, which must then end with zero data and refuse the start in its last cycle.
     int busy_cycles = 0;
     int regenerations = 0;
 
-    task automatic enroll(logic [3:0] row, int error_read, int error_column);
-        int busy_before, regenerations_before;
+    task automatic enroll(logic [3:0] row, logic [ENROLL_COUNT:1] error_reads,
+                          logic [15:0] error_columns, int lock_read);
+        int busy_before, regenerations_before, errors, last;
         while (busy !== 1'b0 || pending_rows.size() != 0)
             @(negedge clk);
         busy_before          = busy_cycles;
         regenerations_before = regenerations;
         issue(OP_ENROLL, row, 16'(random_word()));
+        last = pending_rows.size() - 1;
 
-        if (error_read > 0) begin
-            $display("read error on column %0d of read %0d in the enrollment of row %0d", error_column,
-                     error_read, row);
-            pending_masks[pending_masks.size() - 1] = 16'h0001 << error_column;
-            repeat (error_read)
-                @(posedge saen);
-            flip = 16'h0001 << error_column;
+        errors = 0;
+        for (int i = 1; i <= ENROLL_COUNT; i++)
+            errors += int'(error_reads[i]);
+        if (errors > 0) begin
+            $display("read errors on columns %h in %0d reads (%b) in the enrollment of row %0d",
+                     error_columns, errors, error_reads, row);
+            pending_masks[last] = error_columns;
+            if (2 * errors > ENROLL_COUNT)
+                pending_words[last] = expected[row] ^ error_columns;
+        end
+        if (lock_read > 0) begin
+            $display("lock up in read %0d of the enrollment of row %0d", lock_read, row);
+            pending_words[last] = '0;
+            pending_masks[last] = '0;
+        end
+
+        for (int i = 1; i <= ENROLL_COUNT; i++) begin
+            @(posedge saen);
+            if (error_reads[i])
+                flip = error_columns;
+            if (i == lock_read) begin
+                @(negedge clk);
+                lock  = 1'b1;
+                start = 1'b1;
+                op    = OP_REGENERATE;
+                addr  = row + 4'd1;
+                locked_starts++;
+            end
             @(negedge saen);
             flip = '0;
         end
 
         while (pending_rows.size() != 0)
             @(negedge clk);
+        if (lock_read > 0) begin
+            repeat (REGENERATION_CYCLES)
+                @(negedge clk);
+            start = 1'b0;
+        end
         @(negedge clk);
         if (busy_cycles - busy_before != ENROLL_COUNT * REGENERATION_CYCLES - 1)
             fail($sformatf("enrollment busy for %0d cycles, expected %0d", busy_cycles - busy_before,
@@ -249,6 +291,94 @@ module wadi_seq_tb;
         if (regenerations - regenerations_before != ENROLL_COUNT)
             fail($sformatf("enrollment made %0d regenerations, expected %0d",
                            regenerations - regenerations_before, ENROLL_COUNT));
+    endtask
+
+    // Count reads of an enrollment, picked at random
+    function automatic logic [ENROLL_COUNT:1] some_reads(int count);
+        logic [ENROLL_COUNT:1] reads = '0;
+        while (count > 0) begin
+            int i = 1 + random_below(ENROLL_COUNT);
+            if (!reads[i]) begin
+                reads[i] = 1'b1;
+                count--;
+            end
+        end
+        return reads;
+    endfunction
+
+    // Every cell of the model, to show that a refused start changes none
+    logic [15:0] saved_cells [16];
+
+    task automatic save_cells();
+        for (int r = 0; r < 16; r++)
+            saved_cells[r] = macro.cells[r];
+    endtask
+
+    function automatic int changed_rows();
+        int count = 0;
+        for (int r = 0; r < 16; r++)
+            if (macro.cells[r] !== saved_cells[r])
+                count++;
+        return count;
+    endfunction
+
+    // A start under lock, with lock up two cycles before it or rising on the same edge. It must move
+    // no pin, change no cell and raise no busy, and a valid would show at the falling edge as data
+    // with no read outstanding. The row must not be the one on the address pins, so that a start let
+    // through moves them.
+    task automatic refused(logic [1:0] kind, logic [3:0] row, bit together);
+        logic [25:0] pins;
+        while (busy !== 1'b0 || pending_rows.size() != 0)
+            @(negedge clk);
+        if (row == a)
+            fail($sformatf("refused start on row %0d, which is already on the address pins", row));
+        if (!together) begin
+            lock = 1'b1;
+            repeat (2)
+                @(negedge clk);
+        end
+        save_cells();
+        pins  = {a, wlen, hdroff, blgnd, pchb, wen, saen, d};
+        lock  = 1'b1;
+        start = 1'b1;
+        op    = kind;
+        addr  = row;
+        wdata = ~macro.cells[row];
+        locked_starts++;
+        @(negedge clk);
+        start = 1'b0;
+        repeat (REGENERATION_CYCLES + 2) begin
+            if ({a, wlen, hdroff, blgnd, pchb, wen, saen, d} !== pins)
+                fail($sformatf("pins moved by a start of op %0d under lock", kind));
+            if (busy !== 1'b0)
+                fail($sformatf("busy after a start of op %0d under lock", kind));
+            if (changed_rows() != 0)
+                fail($sformatf("%0d rows changed by a start of op %0d under lock", changed_rows(), kind));
+            @(negedge clk);
+        end
+        lock = 1'b0;
+        @(negedge clk);
+    endtask
+
+    // Lock raised once a result is out. Rdata and mask must read zero from the next edge on, and
+    // stay zero after lock falls.
+    task automatic clear_under_lock();
+        while (busy !== 1'b0 || pending_rows.size() != 0)
+            @(negedge clk);
+        if (rdata === '0 || mask === '0)
+            fail($sformatf("nothing to clear under lock: rdata %h, mask %h", rdata, mask));
+        lock = 1'b1;
+        repeat (4) begin
+            @(negedge clk);
+            if (rdata !== '0 || mask !== '0)
+                fail($sformatf("rdata %h and mask %h under lock", rdata, mask));
+        end
+        lock = 1'b0;
+        repeat (2) begin
+            @(negedge clk);
+            if (rdata !== '0 || mask !== '0)
+                fail($sformatf("rdata %h and mask %h back after lock fell", rdata, mask));
+        end
     endtask
 
     // Counted bit by bit because $isunknown in Icarus 13 flags some known concatenations
@@ -259,6 +389,12 @@ module wadi_seq_tb;
                 count++;
         return count;
     endfunction
+
+    // Lock as the sequencer took it at the last rising edge
+    logic lock_taken = 1'b0;
+
+    always @(posedge clk)
+        lock_taken <= lock;
 
     // Pins and read data, mid-cycle
     logic wlen_was, hdroff_was, rst_n_was;
@@ -286,6 +422,8 @@ module wadi_seq_tb;
                 busy_cycles++;
             if (hdroff === 1'b1 && hdroff_was === 1'b0)
                 regenerations++;
+            if (lock_taken && (rdata !== '0 || mask !== '0))
+                fail($sformatf("rdata %h and mask %h under lock", rdata, mask));
         end
 
         if (rst_n && valid === 1'b1) begin
@@ -352,6 +490,8 @@ module wadi_seq_tb;
         int         error_reads [3];
         int         column;
         logic [3:0] row;
+        logic [15:0] columns;
+        logic [ENROLL_COUNT:1] reads;
 
         read_fingerprint();
         make_plan();
@@ -381,7 +521,7 @@ module wadi_seq_tb;
 
         // Enrollment alone, then written over and enrolled again back to back with another row
         row = 4'(random_below(16));
-        enroll(row, 0, 0);
+        enroll(row, '0, '0, 0);
         row = 4'(random_below(16));
         issue(OP_WRITE, row, ~fingerprint[row]);
         issue(OP_ENROLL, row, 16'h0000);
@@ -396,7 +536,9 @@ module wadi_seq_tb;
         foreach (error_reads[i]) begin
             row    = 4'(random_below(16));
             column = random_below(16);
-            enroll(row, error_reads[i], column);
+            reads = '0;
+            reads[error_reads[i]] = 1'b1;
+            enroll(row, reads, 16'h0001 << column, 0);
         end
 
         // Resets in the discharge of the eighth regeneration and at a random cycle, with the mask
@@ -405,6 +547,68 @@ module wadi_seq_tb;
         reset_during(OP_ENROLL, row, 7 * REGENERATION_CYCLES + 4);
         row = 4'(random_below(16));
         reset_during(OP_ENROLL, row, 2 + random_below(ENROLL_COUNT * REGENERATION_CYCLES - 4));
+
+        // Vote threshold: 7 and then 8 of the reads in error on a column that holds a one and on one
+        // that holds a zero. Both mask bits set, and both majorities hold with 7 and flip with 8.
+        row = 4'(random_below(16));
+        while (fingerprint[row] == 16'h0000 || fingerprint[row] == 16'hffff)
+            row++;
+        columns = '0;
+        for (int value = 0; value < 2; value++) begin
+            column = random_below(16);
+            while (fingerprint[row][column] != value)
+                column = (column + 1) % 16;
+            columns[column] = 1'b1;
+        end
+        enroll(row, some_reads(ENROLL_COUNT / 2), columns, 0);
+        enroll(row, some_reads(ENROLL_COUNT / 2 + 1), columns, 0);
+
+        // Every operation started under lock, with lock up beforehand and rising with the start, on
+        // a row that holds a written word while another row is on the address pins
+        row = 4'(random_below(16));
+        issue(OP_WRITE, row, 16'(random_word()));
+        issue(OP_WRITE, row + 4'd1, 16'(random_word()));
+        for (int kind = 0; kind < 4; kind++) begin
+            refused(2'(kind), row, 1'b0);
+            refused(2'(kind), row, 1'b1);
+        end
+
+        // Lock rising in the middle of an enrollment, and a read taken on the edge where it falls
+        row = 4'(random_below(16));
+        enroll(row, '0, '0, 2 + random_below(ENROLL_COUNT - 2));
+        lock = 1'b0;
+        launch(OP_READ, row, 16'h0000);
+
+        // Reconstruction and write-back, with lock rising in the write's precharge and then in its
+        // write cycle. The write must complete, and a read after lock falls gets the written word.
+        for (int cycles = 0; cycles < 2; cycles++) begin
+            launch(OP_REGENERATE, row, 16'h0000);
+            launch(OP_WRITE, row, ~fingerprint[row]);
+            repeat (cycles)
+                @(negedge clk);
+            $display("lock up in cycle %0d of the write-back of row %0d", cycles + 1, row);
+            lock = 1'b1;
+            repeat (3)
+                @(negedge clk);
+            if (macro.cells[row] !== ~fingerprint[row])
+                fail($sformatf("row %0d holds %h after its write-back under lock, expected %h", row,
+                               macro.cells[row], ~fingerprint[row]));
+            lock = 1'b0;
+            launch(OP_READ, row, 16'h0000);
+        end
+
+        // Results cleared by lock: after an enrollment with a masked column, and after a regeneration
+        // and read of another row with the mask of a second such enrollment still up
+        row = 4'(random_below(16));
+        reads = '0;
+        reads[1 + random_below(ENROLL_COUNT)] = 1'b1;
+        enroll(row, reads, 16'h0001 << random_below(16), 0);
+        clear_under_lock();
+        enroll(row, reads, 16'h0001 << random_below(16), 0);
+        launch(OP_REGENERATE, row + 4'd3, 16'h0000);
+        launch(OP_READ, row + 4'd3, 16'h0000);
+        clear_under_lock();
+        launch(OP_REGENERATE, row, 16'h0000);
 
         for (int r = 0; r < 16; r++)
             issue(OP_READ, 4'(r), 16'h0000);
@@ -420,8 +624,9 @@ module wadi_seq_tb;
             fail($sformatf("the model reported %0d misused rows outside the resets",
                            macro.reports - reports_allowed));
 
-        $display("%0d operations, %0d reads checked, %0d enrollments checked, %0d starts while busy",
-                 operations, reads_checked, enrollments_checked, busy_starts);
+        $display("%0d operations, %0d reads checked, %0d enrollments checked, %0d starts while busy,",
+                 operations, reads_checked, enrollments_checked, busy_starts,
+                 " %0d starts under lock", locked_starts);
         $display("failures = %0d", failures);
         $finish(0);
     end

@@ -52,6 +52,7 @@ module wadi_drive_macro #(
         .clk    (clk),
         .rst_n  (rst_n),
         .start  (start),
+        .lock   (1'b0),
         .op     (2'd0),
         .addr   (ROW),
         .wdata  (16'h0000),

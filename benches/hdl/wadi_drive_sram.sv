@@ -72,6 +72,7 @@ module wadi_drive_sram (
         .clk    (clk),
         .rst_n  (rst_n),
         .start  (start),
+        .lock   (1'b0),
         .op     (reading ? OP_READ : OP_WRITE),
         .addr   (row),
         .wdata  (pattern(row)),
