@@ -458,9 +458,8 @@ into a wrong codeword) counts as leaked too. That leaves 65.7 bits at 1e-6 a die
 shortened by 27, and no code meets the 1e-9 goal with 64 bits at that bound, nor 1e-6 at the 2.3%
 of enrolling at one extreme and reconstructing at the other (``wadi.failure.size_code``, model of
 the code only, at the plan's figures; measured figures are not made yet). Enrollment must therefore
-stay at 1.8 V and 27 C. A mask rotated by one cell still gives the right identity, because it moves
-only the few used cells beside masked ones, which the code corrects; reversed and inverted masks
-are refused (``tests/test_identity.py``).
+stay at 1.8 V and 27 C. That sizing still took the mask rate at its point value, and the next two
+entries correct it and the helper's check.
 
 Gate-series noise moved the split at release
 --------------------------------------------
@@ -561,3 +560,78 @@ runs, the ageing row about 1.6, and the identity row and the helper data's tests
 fields on first use) under 1. The rest of the rise was not apportioned to benches, since signoff
 keeps no CPU time per run. This leaves under 4 minutes of the 30-minute aim, so the drawn periphery
 must find its time in the benches.
+
+Helper data not bound to its check
+----------------------------------
+
+The identity's 16-bit check covered the identity alone. A mask rotated by one cell moves the used
+cells beside masked ones, and the committed statistical die then decoded to the right identity with
+18 corrections (exactly t) where the right mask needs 7, so a field error or two more would have
+failed it (about 2.5% a reconstruction against 4.6e-7). The unit test that asked for a misplaced
+mask to fail had been changed to expect the right identity. A helper file altered and resealed
+with a new CRC parsed cleanly, and the two refusals ("more than t errors" and "fails the helper's
+check") told whoever altered it which of the two happened.
+
+The check is now taken over the identity and every public line of the helper data (code, mask,
+repetition and parity), and a decoder failure and a failed check raise the same refusal. The
+rotated mask is refused again, as are a parity bit flipped and a mask rotated in a resealed file,
+although the decoder finds the enrolled identity through the flipped parity bit
+(``tests/test_identity.py``). A 16-bit check can still be searched by whoever can rewrite the
+helper data, so the datasheet asks for it to be kept in storage that cannot be rewritten and for
+the identity controller to stop after a few refused reconstructions.
+
+Code sized at the point value of the mask rate
+----------------------------------------------
+
+The code was sized at the upper 95% bound of the stable bits' error (1.9%, 27 of 1,966) but at the
+point value of the mask rate (82 of 2,048 cells, 4.0%), and enrollment accepted 15 regenerations or
+more, although more regenerations mask more cells than the rate was taken at. The sizing now takes
+both rates at their bounds (``wadi.failure.bounded_stable``; 82 of 2,048 bounds at 4.79%), and
+enrollment takes exactly 15 regenerations, in ``wadi.identity.enroll`` and in the sequencer's
+ENROLL_COUNT.
+
+At the bounds one die in a million has 225 stable cells, not 228, and no BCH code on them gives 64
+bits at 1e-6 a die. BCH(255, 131) with t = 18, shortened to 225 cells, meets 1e-6 (9.5e-7) with
+63.0 bits, and BCH(255, 139) with t = 15 gives 71.0 bits but fails 8.5e-6 of dies
+(``wadi.failure.choose_code``, the code's model alone at the plan's figures). The CI row
+identity_errors sizes the code this way, takes the nearest code (the 71-bit one) and prints
+``target_met = 0``.
+
+Three designs were compared by the largest bound of the stable bits' error at which each still
+gives 64 bits at 1e-6 a die (``wadi.failure.largest_error``, 0.465 ones):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Cells masked (bound)
+     - Stable cells, one die in a million
+     - Largest stable-bit error bound
+   * - BCH alone, 15 regenerations at 1.8 V, 27 C
+     - 82 of 2,048 (4.79%)
+     - 225
+     - 1.37%
+   * - Repetition of 3 or 5 under BCH
+     - 82 of 2,048
+     - 225
+     - none: error-free, the best gives 30 bits (3) and 1 bit (5), because the repetition gives away
+       two thirds or four fifths of the cells
+   * - BCH alone, 15 regenerations at 1.62 V and 15 at 1.98 V, 27 C
+     - at most 114 of 2,048 (6.47%)
+     - 218
+     - 1.53%
+
+The stricter mask's count adds to the 82 cells the ones that read another bit at the two supply
+ends. On 256 seeds at tt and 27 C (``signoff sim signoff/wadi.toml fingerprint --corner tt --at
+vdd=1.62 --samples 256`` and the same at 1.98 V, folders ``build/lead/fp_tt_1.62v`` and
+``build/lead/fp_tt_1.98v``, extracted cell and loads) 4 cells did (seeds 5, 33, 71 and 178), which
+scales to 32 of 2,048 if none of them were masked by noise anyway. Seeds 5 and 33 are two of the
+three cells that flipped with noise in ``make flip-prob`` at tt, so the real rise is smaller. One
+more cell (seed 120) read the same bit at both ends and the other at 1.8 V, which no supply mask
+catches.
+
+Repetition cannot serve 256 cells at all, and the stricter mask costs the code nothing, because the
+jump of BCH(255, k) dimensions leaves room. It pays off only through the stable bits' error, which it
+lowers by the cells that move with supply, and which the 2,048-seed measurement of the identity
+figures has still to give. With the plan's 1.9% bound every design misses, and the entry
+``helper-data`` of ``signoff/pending`` stands with these figures.

@@ -5,10 +5,11 @@ import numpy as np
 import pytest
 
 from wadi.failure import (Code, SizingError, best_threshold, binomial_stable, binomial_tail,
-                          bch_codes, counted_rates, design, design_count, error_bound, fitted_rates,
-                          fitted_stable, min_entropy, normal_rates, one_die_failure, point_stable,
-                          repetition_error, shortfall, size_code)
-from wadi.identity import (EnrollmentError, HelperError, IdentityError, _bch, bit_rows, enroll,
+                          bch_codes, bounded_stable, choose_code, counted_rates, design, design_count,
+                          error_bound, fitted_rates, fitted_stable, largest_error, min_entropy,
+                          normal_rates, one_die_failure, point_stable, repetition_error, shortfall,
+                          size_code)
+from wadi.identity import (REFUSED, EnrollmentError, HelperError, IdentityError, _bch, bit_rows, enroll,
                            helper_text, main, parse_helper, read_helper, read_regenerations,
                            reconstruct, write_helper)
 
@@ -94,7 +95,7 @@ def test_a_mis_correction_beyond_t_is_caught_by_the_check():
     assert errors == 2 and list(message) == [0, 0, 0, 0, 0, 0, 1]
     field = np.zeros(256, dtype=np.uint8)
     field[[6, 7, 8]] = 1
-    with pytest.raises(IdentityError, match="check"):
+    with pytest.raises(IdentityError, match=REFUSED):
         reconstruct(field, enrolled.helper)
 
 
@@ -108,7 +109,7 @@ def test_repetition_and_blocks():
     field[[1, 2, 4, 5, 120, 121]] ^= 1
     assert reconstruct(field, enrolled.helper) == enrolled.identity
     field[[7, 8]] ^= 1
-    with pytest.raises(IdentityError, match="block 1"):
+    with pytest.raises(IdentityError, match=REFUSED):
         reconstruct(field, enrolled.helper)
 
 
@@ -126,21 +127,62 @@ def test_a_misplaced_mask_fails(die, order):
         reconstruct(rows[0], replace(enrolled.helper, mask=tuple(mask)))
 
 
-def test_a_mask_off_by_one_cell_still_gives_the_enrolled_identity(die):
-    # Rotating the mask by one cell moves only the 14 used cells beside masked ones, which the code
-    # corrects, so the identity is still right and no wrong one comes out.
+def test_a_mask_off_by_one_cell_is_refused(die):
+    # Rotating the mask by one cell moves only the used cells beside masked ones, which the code
+    # would correct at the cost of most of its t, so the check over the mask refuses it.
     rows, enrolled = die
     mask = enrolled.mask[1:] + enrolled.mask[:1]
-    assert reconstruct(rows[0], replace(enrolled.helper, mask=mask)) == enrolled.identity
+    with pytest.raises(IdentityError, match=REFUSED):
+        reconstruct(rows[0], replace(enrolled.helper, mask=mask))
     inverted = tuple(1 - bit for bit in enrolled.mask)
     with pytest.raises(HelperError, match="stable cells"):
         reconstruct(rows[0], replace(enrolled.helper, mask=inverted))
 
 
-def test_enrollment_refuses_too_few_regenerations_or_stable_cells():
+def reseal(text, old, new):
+    import zlib
+
+    body = text.split("end ")[0].replace(old, new, 1)
+    return body + f"end {len(body.encode())} {zlib.crc32(body.encode()):08x}\n"
+
+
+def test_a_tampered_and_resealed_helper_is_refused(die):
+    # One parity bit flipped is one more error for the decoder, which still finds the enrolled
+    # identity; the check over the parity line refuses it all the same.
+    rows, enrolled = die
+    text = helper_text(enrolled.helper)
+    parity = text.split("parity ")[1].split("\n")[0]
+    flipped = f"{int(parity[0], 16) ^ 8:x}" + parity[1:]
+    tampered = parse_helper(reseal(text, f"parity {parity}", f"parity {flipped}"))
+    assert tampered.parity != enrolled.helper.parity
+    with pytest.raises(IdentityError, match=REFUSED):
+        reconstruct(rows[0], tampered)
+    mask = text.split("mask ")[1].split("\n")[0]
+    moved = mask[1:] + mask[0]
+    with pytest.raises(IdentityError, match=REFUSED):
+        reconstruct(rows[0], parse_helper(reseal(text, f"mask {mask}", f"mask {moved}")))
+    assert reconstruct(rows[0], parse_helper(reseal(text, "", ""))) == enrolled.identity
+
+
+def test_decoder_failure_and_failed_check_give_one_refusal(die):
+    rows, enrolled = die
+    used = used_cells(enrolled.mask, REVIEW_CODE.cells)
+    field = rows[0].copy()
+    field[used[:40]] ^= 1
+    with pytest.raises(IdentityError) as decoder:
+        reconstruct(field, enrolled.helper)
+    with pytest.raises(IdentityError) as check:
+        reconstruct(rows[0], replace(enrolled.helper, check=enrolled.helper.check ^ 1))
+    assert str(decoder.value) == str(check.value) == REFUSED
+
+
+def test_enrollment_refuses_another_count_of_regenerations_or_too_few_stable_cells():
+    # the mask rate that sizes the code was taken over 15 regenerations, and more would mask more
     bits = [1, 0] * 128
     with pytest.raises(EnrollmentError):
         enroll(steady_die(bits, copies=14), SMALL_CODE)
+    with pytest.raises(EnrollmentError):
+        enroll(steady_die(bits, copies=17), SMALL_CODE)
     with pytest.raises(EnrollmentError):
         enroll(steady_die(bits, masked=range(30)), REVIEW_CODE)
     enroll(steady_die(bits, masked=range(28)), REVIEW_CODE)
@@ -294,6 +336,37 @@ def test_sizing_at_the_review_figures():
         size_code(0.019, counts, 0.465, target=1e-9)
 
 
+def test_choose_code_gives_the_nearest_where_none_meets():
+    # At the bounds of 27/1966 and 82/2048 the 64-bit codes fail more than 1e-6 a die
+    counts = bounded_stable(82, 2048)
+    assert design_count(counts) == 225
+    chosen, met = choose_code(error_bound(27, 1966), counts, 0.465)
+    assert not met and chosen.identity_bits >= 64 and chosen.failure > 1e-6
+    with pytest.raises(SizingError, match="nearest is BCH\\(255, 139\\)"):
+        size_code(error_bound(27, 1966), counts, 0.465)
+    chosen, met = choose_code(0.012, counts, 0.465)
+    assert met and chosen.failure <= 1e-6 and chosen.identity_bits >= 64
+
+
+def test_bounded_stable_takes_the_upper_bound_of_the_mask_rate():
+    # 82 of 2,048 cells is 4.0%, and its upper bound 4.79% gives a mean of 12.3 masked cells a die
+    counts = bounded_stable(82, 2048)
+    mean = sum(stable * probability for stable, probability in enumerate(counts))
+    assert 256 - mean == pytest.approx(256 * 0.04792, rel=1e-3)
+    assert counts == fitted_stable([41, 41, 0, 0, 0, 0, 0, 0])
+    assert design_count(bounded_stable(41, 2048)) > design_count(counts)
+
+
+def test_largest_error_by_hand():
+    # 15 stable cells and one BCH(15, k) block: five bits come from BCH(15, 5), t = 3, which fails
+    # at P(X > 3) ~ C(15, 4) p^4 = 1e-6, p = 5.2e-3; six bits need BCH(15, 7), t = 2, at
+    # C(15, 3) p^3 = 1e-6, p = 1.3e-3; and twelve bits no code gives.
+    family = dict(check_bits=0, lengths=(15,), repetitions=(1,))
+    assert largest_error(point_stable(15), 0.5, least_bits=5, **family) == pytest.approx(5.2e-3, rel=0.02)
+    assert largest_error(point_stable(15), 0.5, least_bits=6, **family) == pytest.approx(1.3e-3, rel=0.02)
+    assert largest_error(point_stable(15), 0.5, least_bits=12, **family) == 0
+
+
 def test_one_die_convolution_by_hand():
     # cells at 0.1, 0.2 and 0.5 with t = 1: two or more wrong is
     # 0.1 0.2 0.5 + 0.1 0.5 0.8 + 0.2 0.5 0.9 + 0.1 0.2 0.5 = 0.15
@@ -345,30 +418,47 @@ def test_the_low_and_low_papers_false_detection():
 
 # The CI row's command
 
+FIGURES = ["--errors", "27/1966", "--masked", "82/2048", "--ones", "0.465"]
+
+
 def test_command_on_the_committed_die(tmp_path, capsys):
-    main(["identity", ENROLL, FIELD, "--error", "0.019", "--unstable", "0.039", "--ones", "0.465",
+    # At the bounds of 27 errors in 1,966 stable bits (1.89%) and 82 masked cells in 2,048 (4.79%),
+    # one die in a million has 225 stable cells, and no code gives 64 bits at 1e-6 there: the
+    # nearest with 64 bits is BCH(255, 139), which the committed die still decodes.
+    main(["identity", ENROLL, FIELD, *FIGURES, "--helper", str(tmp_path / "helper.txt")])
+    printed = capsys.readouterr().out
+    assert "error_bound = 0.01889\n" in printed and "mask_bound = 0.04792\n" in printed
+    assert "design_count = 225\n" in printed and "target_met = 0\n" in printed
+    assert "cells_used = 225" in printed
+    assert "raw_errors = 6" in printed
+    assert "\nerrors = 0\n" in printed
+    assert read_helper(tmp_path / "helper.txt").code == Code(255, 139, 15, shortened=30)
+
+
+def test_command_meets_the_target_where_the_rates_allow(tmp_path, capsys):
+    main(["identity", ENROLL, FIELD, "--errors", "10/1966", "--masked", "82/2048", "--ones", "0.465",
           "--helper", str(tmp_path / "helper.txt")])
     printed = capsys.readouterr().out
-    assert "cells_used = 228" in printed
-    assert "raw_errors = 7" in printed
-    assert "\nerrors = 0\n" in printed
-    assert read_helper(tmp_path / "helper.txt").code == REVIEW_CODE
+    assert "target_met = 1\n" in printed and "\nerrors = 0\n" in printed
 
 
-def test_command_refuses_a_missing_input(tmp_path, monkeypatch):
+def test_command_refuses_a_missing_or_garbled_input(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    with pytest.raises(SystemExit):
-        main(["identity", ENROLL, FIELD, "--error", "0.019", "--unstable", "0.039", "--ones", "0.465"])
+    with pytest.raises(SystemExit, match="give --helper"):
+        main(["identity", ENROLL, FIELD, *FIGURES])
     with pytest.raises(FileNotFoundError):
-        main(["identity", str(tmp_path / "none.txt"), FIELD, "--error", "0.019", "--unstable", "0.039",
-              "--ones", "0.465", "--helper", str(tmp_path / "helper.txt")])
+        main(["identity", str(tmp_path / "none.txt"), FIELD, *FIGURES, "--helper", str(tmp_path / "helper.txt")])
+    for wrong in ("0.019", "27/0", "30/20", "27/", "a/1966"):
+        with pytest.raises(SystemExit) as stopped:
+            main(["identity", ENROLL, FIELD, "--errors", wrong, "--masked", "82/2048", "--ones", "0.465",
+                  "--helper", str(tmp_path / "helper.txt")])
+        assert stopped.value.code == 2
 
 
 def test_command_counts_a_refused_reconstruction_as_errors(tmp_path, capsys):
     inverted = 1 - read_regenerations(FIELD)
     (tmp_path / "field.txt").write_text("".join(map(str, inverted[0])) + "\n")
-    main(["identity", ENROLL, str(tmp_path / "field.txt"), "--error", "0.019", "--unstable", "0.039",
-          "--ones", "0.465", "--helper", str(tmp_path / "helper.txt")])
+    main(["identity", ENROLL, str(tmp_path / "field.txt"), *FIGURES, "--helper", str(tmp_path / "helper.txt")])
     printed = capsys.readouterr().out
-    assert "reconstruction refused" in printed
-    assert "raw_errors = 221\n" in printed and "\nerrors = 221\n" in printed
+    assert REFUSED in printed
+    assert "raw_errors = 219\n" in printed and "\nerrors = 219\n" in printed

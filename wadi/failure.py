@@ -90,6 +90,11 @@ def binomial_stable(unstable, cells=CELLS):
     return [math.exp(_log_term(cells, cells - stable, unstable)) for stable in range(cells + 1)]
 
 
+def bounded_stable(masked, trials, cells=CELLS, confidence=0.95):
+    """Binomial stable-cell count a die at the upper Clopper-Pearson bound of MASKED cells in TRIALS."""
+    return binomial_stable(error_bound(masked, trials, confidence), cells)
+
+
 def fitted_stable(mask_counts, cells=CELLS, confidence=0.95):
     """Binomial stable-cell count fitted to the mask counts of simulated dies.
 
@@ -102,8 +107,7 @@ def fitted_stable(mask_counts, cells=CELLS, confidence=0.95):
     for count in mask_counts:
         if count != int(count) or not 0 <= count <= cells:
             raise ValueError(f"mask count {count} is not in 0 to {cells}")
-    bound = error_bound(int(sum(mask_counts)), len(mask_counts) * cells, confidence)
-    return binomial_stable(bound, cells)
+    return bounded_stable(int(sum(mask_counts)), len(mask_counts) * cells, cells, confidence)
 
 
 def point_stable(stable, cells=CELLS):
@@ -265,9 +269,10 @@ def candidates(error, counts, ones, lengths=BCH_LENGTHS, repetitions=REPETITIONS
     return found
 
 
-def size_code(error, counts, ones, target=1e-6, least_bits=64, check_bits=CHECK_BITS, fraction=None,
-              lengths=BCH_LENGTHS, repetitions=REPETITIONS):
-    """The code that meets TARGET per die and leaves the longest identity of at least LEAST_BITS.
+def choose_code(error, counts, ones, target=1e-6, least_bits=64, check_bits=CHECK_BITS, fraction=None,
+                lengths=BCH_LENGTHS, repetitions=REPETITIONS):
+    """(design, met): the code that meets TARGET per die and leaves the longest identity of at least
+    LEAST_BITS, or where none does, the nearest: of those with LEAST_BITS the one that fails least.
 
     ERROR is the upper bound of the pooled error of the stable bits, COUNTS the probabilities of each
     stable-cell count over dies, ONES the measured fraction of ones. The code takes no more cells than
@@ -278,11 +283,36 @@ def size_code(error, counts, ones, target=1e-6, least_bits=64, check_bits=CHECK_
     if not found:
         raise SizingError(f"no code of lengths {lengths} fits {design_count(counts, fraction)} stable cells")
     meeting = [item for item in found if item.failure <= target and item.identity_bits >= least_bits]
-    if not meeting:
-        best = min(found, key=lambda item: (item.identity_bits < least_bits, item.failure))
-        raise SizingError(f"no code meets {target:g} with {least_bits} bits; nearest is {best.code}, "
-                          f"failing {best.failure:.3g} with {best.identity_bits:.1f} bits")
-    return max(meeting, key=lambda item: (item.identity_bits, -item.failure))
+    if meeting:
+        return max(meeting, key=lambda item: (item.identity_bits, -item.failure)), True
+    return min(found, key=lambda item: (item.identity_bits < least_bits, item.failure)), False
+
+
+def size_code(error, counts, ones, target=1e-6, least_bits=64, check_bits=CHECK_BITS, fraction=None,
+              lengths=BCH_LENGTHS, repetitions=REPETITIONS):
+    """The code of choose_code, which must meet TARGET with LEAST_BITS."""
+    chosen, met = choose_code(error, counts, ones, target, least_bits, check_bits, fraction, lengths, repetitions)
+    if not met:
+        raise SizingError(f"no code meets {target:g} with {least_bits} bits; nearest is {chosen.code}, "
+                          f"failing {chosen.failure:.3g} with {chosen.identity_bits:.1f} bits")
+    return chosen
+
+
+def largest_error(counts, ones, target=1e-6, least_bits=64, check_bits=CHECK_BITS, lengths=BCH_LENGTHS,
+                  repetitions=REPETITIONS, resolution=1e-5):
+    """The largest bound of the stable bits' error at which some code of the family meets TARGET with
+    LEAST_BITS, to RESOLUTION; 0 where none does even without errors. Used to compare families and
+    masks before the error itself is measured."""
+    def meets(error):
+        return choose_code(error, counts, ones, target, least_bits, check_bits, None, lengths, repetitions)[1]
+
+    if not meets(0.0):
+        return 0.0
+    low, high = 0.0, 0.5
+    while high - low > resolution:
+        middle = (low + high) / 2
+        low, high = (middle, high) if meets(middle) else (low, middle)
+    return low
 
 
 def one_die_failure(block_probabilities, correctable):

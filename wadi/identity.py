@@ -1,8 +1,9 @@
 """Enrollment, helper data and reconstruction of the identity, with the BCH codes of galois.
 
-python3 -m wadi.identity ENROLL FIELD --error P --unstable Q --ones F sizes the code for a pooled
-error bound P, a binomial mask count with unstable fraction Q and a fraction of ones F, enrolls the
-die of ENROLL, writes its helper file, reads it back and reconstructs the identity from FIELD.
+python3 -m wadi.identity ENROLL FIELD --errors E/N --masked M/N --ones F sizes the code at the upper
+95% bounds of E stable bits in error of N and M cells masked of N, and a fraction of ones F, enrolls
+the die of ENROLL, writes its helper file, reads it back and reconstructs the identity from FIELD.
+Where no code meets the target, the nearest is used and target_met reads 0.
 """
 
 import argparse
@@ -17,11 +18,16 @@ from functools import lru_cache
 import galois
 import numpy as np
 
-from .failure import CELLS, CHECK_BITS, Code, binomial_stable, size_code
+from .failure import CELLS, CHECK_BITS, Code, bounded_stable, choose_code, error_bound
 
-LEAST_REGENERATIONS = 15
+# The mask rate that sizes the code was taken over this many regenerations, and more would mask more
+REGENERATIONS = 15
 FORMAT = "wadi-helper 1"
 CODE_FIELDS = ("length", "dimension", "correctable", "shortened", "blocks", "repetition")
+
+# Every refused reconstruction says the same, so that a tampered helper file cannot tell a decoder
+# failure from a failed check.
+REFUSED = "reconstruction refused"
 
 
 class EnrollmentError(ValueError):
@@ -91,8 +97,16 @@ def _tuple(bits):
     return tuple(int(bit) for bit in bits)
 
 
-def _check(identity):
-    digest = hashlib.sha256(b"wadi-print identity " + bytes(identity)).digest()
+def _public_lines(code, mask, repetition, parity):
+    return ["code " + " ".join(f"{field}={getattr(code, field)}" for field in CODE_FIELDS),
+            f"mask {_hex(mask)}", f"repetition {_hex(repetition)}", f"parity {_hex(parity)}"]
+
+
+def _check(identity, code, mask, repetition, parity):
+    """The identity's check, over the identity and every public line of its helper data, so that a
+    moved or altered mask, code or offset is refused rather than decoded into a weaker identity."""
+    public = "\n".join(_public_lines(code, mask, repetition, parity)).encode()
+    digest = hashlib.sha256(b"wadi-print identity " + bytes(identity) + b"\n" + public).digest()
     return int.from_bytes(digest, "big") >> (256 - CHECK_BITS)
 
 
@@ -105,8 +119,8 @@ def _used_cells(mask, code, error=EnrollmentError):
 
 # Enrollment
 
-def enroll(regenerations, code, least=LEAST_REGENERATIONS):
-    """Majority, mask and helper data from LEAST or more regenerations of the whole array.
+def enroll(regenerations, code, count=REGENERATIONS):
+    """Majority, mask and helper data from exactly COUNT regenerations of the whole array.
 
     A cell that disagrees in any regeneration is masked. The code takes the first stable cells in
     cell order (16 row + column), and their enrolled bits are the identity. The code-offset is kept
@@ -116,8 +130,8 @@ def enroll(regenerations, code, least=LEAST_REGENERATIONS):
     each block, as well as the check's bits.
     """
     rows = bit_rows(regenerations)
-    if rows.shape[0] < least:
-        raise EnrollmentError(f"{rows.shape[0]} regenerations, enrollment takes at least {least}")
+    if rows.shape[0] != count:
+        raise EnrollmentError(f"{rows.shape[0]} regenerations, enrollment takes exactly {count}")
     voted = (2 * rows.sum(axis=0) > rows.shape[0]).astype(np.uint8)
     mask = (rows.min(axis=0) != rows.max(axis=0)).astype(np.uint8)
     identity = voted[_used_cells(mask, code)]
@@ -127,7 +141,8 @@ def enroll(regenerations, code, least=LEAST_REGENERATIONS):
     parity = []
     for block in symbols[:, 0].reshape(code.blocks, code.block_bits):
         parity.append(block[code.message_bits:] ^ _parity(code, block[:code.message_bits]))
-    helper = Helper(code, _tuple(mask), _tuple(repetition), _tuple(np.concatenate(parity)), _check(identity))
+    public = (code, _tuple(mask), _tuple(repetition), _tuple(np.concatenate(parity)))
+    helper = Helper(*public, _check(identity, *public))
     return Enrollment(_tuple(voted), helper.mask, _tuple(identity), helper)
 
 
@@ -137,8 +152,8 @@ def reconstruct(regenerations, helper):
     """The enrolled identity from one regeneration, or the majority of an odd count of them.
 
     A block with more than t errors is mostly flagged by the decoder. When the decoder lands on a
-    wrong codeword instead, the 16-bit check refuses the result, and only one such case in 65,536
-    gets through.
+    wrong codeword instead, or the helper data was altered, the 16-bit check refuses the result, and
+    only one such case in 65,536 gets through. Both refusals raise the same error.
     """
     response = majority(regenerations)
     code = helper.code
@@ -154,15 +169,14 @@ def reconstruct(regenerations, helper):
         word = np.concatenate([block[:code.message_bits], block[code.message_bits:] ^ parity[index]])
         message, errors = bch.decode(galois.GF2(word), errors=True)
         if errors < 0:
-            raise IdentityError(f"block {index + 1}: more than {code.correctable} errors, not correctable")
+            raise IdentityError(REFUSED)
         message = np.asarray(message, dtype=np.uint8)
         decoded.append(np.concatenate([message, _parity(code, message) ^ parity[index]]))
 
     first = np.concatenate(decoded)[:, np.newaxis]
     identity = np.concatenate([first, first ^ offsets], axis=1).ravel()
-    if _check(identity) != helper.check:
-        raise IdentityError("the decoded identity fails the helper's check: the decoder mis-corrected, "
-                            "or the helper data belongs to another die")
+    if _check(identity, code, helper.mask, helper.repetition, helper.parity) != helper.check:
+        raise IdentityError(REFUSED)
     return _tuple(identity)
 
 
@@ -194,15 +208,8 @@ def _number(text, count, name):
 
 
 def helper_text(helper):
-    code = helper.code
-    body = "\n".join([
-        FORMAT,
-        "code " + " ".join(f"{field}={getattr(code, field)}" for field in CODE_FIELDS),
-        f"mask {_hex(helper.mask)}",
-        f"repetition {_hex(helper.repetition)}",
-        f"parity {_hex(helper.parity)}",
-        f"check {helper.check:0{CHECK_BITS // 4}x}",
-    ]) + "\n"
+    lines = _public_lines(helper.code, helper.mask, helper.repetition, helper.parity)
+    body = "\n".join([FORMAT] + lines + [f"check {helper.check:0{CHECK_BITS // 4}x}"]) + "\n"
     return body + f"end {len(body.encode())} {zlib.crc32(body.encode()):08x}\n"
 
 
@@ -272,12 +279,20 @@ def read_regenerations(path):
     return np.array(rows, dtype=np.uint8)
 
 
+def fraction(text):
+    """A measured count as COUNT/TRIALS, such as 82/2048."""
+    count, slash, trials = text.partition("/")
+    if not slash or not count.isdigit() or not trials.isdigit() or not 0 <= int(count) <= int(trials) > 0:
+        raise argparse.ArgumentTypeError(f"{text!r} is not COUNT/TRIALS")
+    return int(count), int(trials)
+
+
 def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m wadi.identity")
     parser.add_argument("enroll")
     parser.add_argument("field")
-    parser.add_argument("--error", type=float, required=True, help="upper bound of the pooled error")
-    parser.add_argument("--unstable", type=float, required=True, help="fraction of cells masked")
+    parser.add_argument("--errors", type=fraction, required=True, help="stable bits in error, as COUNT/TRIALS")
+    parser.add_argument("--masked", type=fraction, required=True, help="cells masked, as COUNT/TRIALS")
     parser.add_argument("--ones", type=float, required=True, help="fraction of ones")
     parser.add_argument("--target", type=float, default=1e-6)
     parser.add_argument("--helper", default=None, help="helper file; $SIGNOFF_DIR/helper.txt by default")
@@ -288,16 +303,23 @@ def main(argv):
             raise SystemExit("give --helper, or run under signoff")
         helper_path = os.path.join(os.environ["SIGNOFF_DIR"], "helper.txt")
 
-    chosen = size_code(options.error, binomial_stable(options.unstable), options.ones, options.target)
+    # Both rates at their upper 95% bounds
+    error = error_bound(*options.errors)
+    counts = bounded_stable(*options.masked)
+    chosen, met = choose_code(error, counts, options.ones, options.target)
     enrolled = enroll(read_regenerations(options.enroll), chosen.code)
     write_helper(helper_path, enrolled.helper)
     field = read_regenerations(options.field)
     raw = majority(field)[_used_cells(enrolled.mask, chosen.code)]
     raw_errors = int(np.sum(raw != np.asarray(enrolled.identity)))
 
+    print(f"error_bound = {error:.4g}")
+    print(f"mask_bound = {error_bound(*options.masked):.4g}")
+    print(f"design_count = {chosen.design_count}")
     print(f"code {chosen.code}")
     print(f"failure_rate = {chosen.failure:.3g}")
     print(f"identity_bits = {chosen.identity_bits:.1f}")
+    print(f"target_met = {int(met)}")
     print(f"stable_cells = {CELLS - sum(enrolled.mask)}")
     print(f"cells_used = {chosen.code.cells}")
     print(f"raw_errors = {raw_errors}")
@@ -305,7 +327,7 @@ def main(argv):
         identity = reconstruct(field, read_helper(helper_path))
     except IdentityError as error:
         # A refused reconstruction gives no identity, so it never counts as zero errors.
-        print(f"reconstruction refused: {error}")
+        print(f"{error}")
         print(f"errors = {max(raw_errors, 1)}")
         return
     print(f"errors = {sum(a != b for a, b in zip(identity, enrolled.identity))}")
