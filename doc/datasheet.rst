@@ -248,10 +248,11 @@ the fast one (the parasitics are the platform's nominal extraction at both). Its
 with a fixed-seed random order of regenerations, writes and reads, a start while busy and a reset
 in the middle of a regeneration, and checks the pin protocol and every read word.
 
-An enrollment (op 3) regenerates and reads row ``addr`` ENROLL_COUNT times back to back (a
-parameter, odd and at least 15), which takes 13 x 15 = 195 cycles, 1.95 us at 100 MHz. Each read
-updates a count of ones and a disagreement flag for every column. The intermediate reads raise no
-``valid``.
+An enrollment (op 3) regenerates and reads row ``addr`` 15 times back to back, which takes
+13 x 15 = 195 cycles, 1.95 us at 100 MHz. The count is the parameter ENROLL_COUNT, which must stay at
+15, because the helper data's code is sized at the mask rate of 15 regenerations and more would
+mask more cells. Each read updates a count of ones and a disagreement flag for every column. The
+intermediate reads raise no ``valid``.
 
 .. list-table::
    :header-rows: 1
@@ -271,11 +272,23 @@ updates a count of ones and a disagreement flag for every column. The intermedia
    * - enrolled
      - out
      - one-cycle strobe with ``valid`` at the end of an enrollment
+   * - lock
+     - in
+     - from the chip's secure logic, sampled with ``start`` only. A start while ``lock`` is high is
+       refused: no pin moves, ``busy`` stays low and no ``valid`` follows. An operation already
+       taken runs to its end and gives ``valid`` (and ``enrolled``) with ``rdata`` and ``mask`` at
+       zero. ``rdata`` and ``mask`` read zero from the first rising edge that samples ``lock``
+       high until the next result after it falls.
 
 The sequencer's bench runs a full enrollment, two back to back after the row was written with its
-inverse, a read error injected on one column of one read (its flag sets and the majority holds),
-and resets in the middle of an enrollment followed by a new one. The timed model has no per-cell
-flip probabilities yet, so a mask from noise is not simulated.
+inverse, read errors injected on one column of one read (its flag sets and the majority holds) and
+on two columns in 7 and in 8 of the 15 reads (with 7 the majority holds, with 8 it flips, and the
+mask bits set either way), and resets in the middle of an enrollment followed by a new one. Under
+``lock`` it starts each of the four operations (refused, with no pin moved and no cell changed),
+raises ``lock`` in the middle of an enrollment, of a write-back write and on the edge of a start,
+checks that ``rdata`` and ``mask`` read zero after an enrollment and after a regeneration followed by
+``lock``, and runs an ordinary operation right after ``lock`` falls. The timed model has no
+per-cell flip probabilities yet, so a mask from noise is not simulated.
 
 Using the timed model
 ---------------------
@@ -358,6 +371,45 @@ still read the other bit at an extreme of supply or temperature, and writing bac
 such a read would stress their enrolled winner, past offsets of about 1 mV, so they would flip for
 good. Masked cells may take either value.
 
+Rows that hold an identity are not general-purpose SRAM. The write-back leaves the inverse of the
+enrolled bits in the array and a regeneration leaves the raw response there, so 16 ordinary reads
+would give the identity away. The chip's secure logic therefore drives the sequencer's ``lock``
+input. It holds ``lock`` low from a session's first regeneration to its last write-back, and during
+the session it routes ``rdata``, ``valid`` and ``mask`` to the identity controller alone. Outside a
+session ``lock`` is high, every start is refused, and ``rdata`` and ``mask`` read zero. ``lock``
+never stops an operation under way, because an abort would drop the wordline, the header's gate and
+the bitline ground on one edge (releasing the row while its wordline is still high) and would leave
+regenerated rows without their write-back. A public identification use, which compares the raw 256
+bits against a threshold as the low-and-low paper does, keeps no secret and can tie ``lock`` low.
+
+Helper data
+~~~~~~~~~~~
+
+Enrollment takes exactly 15 regenerations of the array. A cell that reads both values is masked,
+and the majority of the others is the enrolled bit. The code takes the first stable cells in cell
+order (16 row + column), and the helper data (``wadi.identity``, with the BCH codes of galois) is a
+short text file that holds the code, the mask, the code-offset bits of a repetition (where there is
+one) and of each BCH block, and a 16-bit check, sealed by its length and a CRC-32. Reconstruction
+regenerates once, or takes the majority of an odd number of regenerations, applies the mask,
+decodes and compares the check.
+
+The check is taken over the identity and every public line of the helper data, so a mask, code or
+offset that was moved or altered is refused rather than decoded into a weaker identity. A block
+that the decoder cannot correct and a failed check give the same refusal. The CRC-32 only guards
+against damage, since anyone can compute it. Two integration requirements follow, because 65,536
+tries of the 16-bit check take about 0.16 s of macro time:
+
+#. The helper data must be stored where it cannot be rewritten, for example in one-time memory.
+#. The identity controller must count refused reconstructions, keep the count across power-up,
+   and stop after a small fixed number of them.
+
+The code is sized at the upper 95% bounds of the stable bits' error and of the mask rate, over dies,
+with the stable-cell count that one die in a million falls below. At the estimates that size it
+in CI today (1.89% and 4.79%, 0.465 ones, none of them measured yet) no code gives 64 bits at 1e-6
+a die. The measured figures, the
+identity's length and its failure rate are not made yet (``signoff/pending``, entries
+``helper-data`` and ``identity-figures``).
+
 Acceleration factors
 ~~~~~~~~~~~~~~~~~~~~
 
@@ -383,3 +435,5 @@ Limitations
 - The ageing figures rest on a swept threshold shift, not on a measured NBTI figure of the kit.
 - The model's generation time follows each row's weakest cell, floored for cells within a few nA of balance.
 - The dummy ring is not drawn.
+- The identity's length and failure rate are not measured yet, and at the estimates that size the
+  code no code gives 64 bits at 1e-6 a die.
