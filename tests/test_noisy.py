@@ -1,13 +1,14 @@
 import math
 import os
+import statistics
 import sys
 
 import numpy
 import pytest
 
 from wadi.netlist import NetlistError
-from wadi.noisy import (BOLTZMANN, channel_amplitude, gamma, held_density, held_sigma, noisy_copy, subcircuit,
-                        transistors)
+from wadi.noisy import (BOLTZMANN, channel_amplitude, gamma, held_density, held_sigma, noisy_copy, sampled_charge,
+                        subcircuit, transistors)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -64,6 +65,17 @@ def test_channel_amplitude_gives_the_density_at_the_sized_current():
         channel_amplitude(2e-25, 0, 10e-12)
 
 
+def test_sampled_charge_known_answer():
+    # 1e-15 F at 300 K keeps sqrt(kT C) = 2.035e-18 C, or 2.035 mV on the node
+    assert sampled_charge(1e-15, 300) == pytest.approx(math.sqrt(BOLTZMANN * 300 * 1e-15))
+    assert sampled_charge(1e-15, 300) / 1e-15 == pytest.approx(2.035e-3, rel=1e-3)
+    assert sampled_charge(4e-15, 300) == pytest.approx(2 * sampled_charge(1e-15, 300))
+    with pytest.raises(ValueError):
+        sampled_charge(0, 300)
+    with pytest.raises(ValueError):
+        sampled_charge(1e-15, -1)
+
+
 def test_transistors_in_order_with_continuations():
     found = transistors(CELL, "wadi_cell")
     assert [device[0] for device in found] == ["x0", "x2", "x3"]
@@ -94,12 +106,36 @@ def test_noisy_copy_keeps_every_card_in_place():
     assert "X2 q WL BL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15" in lines
 
 
-def test_release_time_from_the_header_pulse():
-    body = "Vbcsw bcsw_src 0 PULSE(0 {vdd} 1n 0.2n 0.2n 29.8n 1u)\n"
+def test_noisy_copy_puts_offsets_in_series_with_the_gates():
+    copy = noisy_copy(CELL, "wadi_cell", "wadi_cell_noisy", {"x0": "noise_x0"}, ["X0", "x3"])
+    lines = copy.splitlines()
+    assert "Vx0_offset qb x0_gate PULSE(0 0 0 1e-11 1e-11 1 2)" in lines
+    assert "Vx3_offset qb x3_gate PULSE(0 0 0 1e-11 1e-11 1 2)" in lines
+    assert "X0 x0_drain x0_gate q VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.3" in lines
+    assert "X3 VBC x3_gate q VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15" in lines
+    assert "X2 q WL BL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15" in lines
+    with pytest.raises(NetlistError):
+        noisy_copy(CELL, "wadi_cell", "wadi_cell_noisy", {}, ["x9"])
+
+
+def test_release_and_sample_times_from_the_body_pulses():
+    body = "Vbcsw bcsw_src 0 PULSE(0 {vdd} 1n 0.2n 0.2n 29.8n 1u)\nVwl wl_src 0 PULSE(0 {vdd} 11n 0.2n 0.3n 9.8n 1u)\n"
     assert bench.release_time(body) == pytest.approx(31e-9)
     assert bench.release_time(body.replace("29.8n", "39.8n")) == pytest.approx(41e-9)
+    # the sample lands once the wordline's fall has ended, not when it starts
+    assert bench.sample_time(body) == pytest.approx(21.3e-9 + bench.FREEZE_DELAY)
     with pytest.raises(SystemExit):
         bench.release_time("Vbcsw bcsw_src 0 0\n")
+    with pytest.raises(SystemExit):
+        bench.sample_time(body.splitlines()[0])
+
+
+def test_draws_differ_by_kind_seed_and_regeneration():
+    first = bench.draws(bench.SAMPLE_SEED_BASE, 1, 0, 2)
+    assert first == bench.draws(bench.SAMPLE_SEED_BASE, 1, 0, 2)
+    others = [bench.draws(bench.OFFSET_SEED_BASE, 1, 0, 2), bench.draws(bench.SAMPLE_SEED_BASE, 2, 0, 2),
+              bench.draws(bench.SAMPLE_SEED_BASE, 1, 1, 2)]
+    assert all(set(first).isdisjoint(other) for other in others)
 
 
 def spinit(folder):
@@ -193,12 +229,30 @@ def test_zero_amplitude_keeps_the_noiseless_bit(one_cell, seed):
 
 
 def test_sources_leave_the_split_at_release(one_cell):
+    # The kT/C sample moves the split at release by design, so it is off here; the flicker
+    # offsets stay, because a constant gate offset must not move it either
     folder, netlist, body = one_cell
-    figures = bench.regenerate(str(folder), kit_header(folder, 1), netlist, body, LOADS, 1.8, 27, 1, runs=3)
+    figures = bench.regenerate(str(folder), kit_header(folder, 1), netlist, body, LOADS, 1.8, 27, 1, runs=3,
+                               sample=False)
     assert figures["release_shift_mv"] < OFFSET_SIGMA_MV / 10
+    assert figures["sample_split_mv"] == 0 and figures["flicker_offset_mv"] > 0
     assert figures["split_spread_mv"] > 0.1
     assert all(figures[f"gamma_{name}"] > 0.3 for name in ("xloadl", "xdownl", "xloadr", "xdownr"))
     assert "gamma_xpassl" not in figures
+
+
+def test_sample_spreads_the_split_as_kt_over_c(one_cell):
+    folder, netlist, body = one_cell
+    at_release, at_landing, expected = bench.release_splits(str(folder), kit_header(folder, 1), netlist, body, LOADS,
+                                                            27, 1, runs=90)
+    # The test cell's storage node holds 8.9 fF at 0 V, where the sample is taken (10.4 fF at the
+    # metastable point), and sqrt(2kT/C) is 0.964 mV on it at 27 C
+    assert expected == pytest.approx(0.964e-3, rel=0.02)
+    # The sample deviation of 90 normal draws has a standard error of 1/sqrt(2 x 89) = 7.5%. Three
+    # of them (22.5%) fail a right sample about once in 370 seed sets and still catch one node's
+    # kT/C taken for the split's (a factor sqrt 2).
+    assert statistics.stdev(at_release) == pytest.approx(expected, rel=0.225)
+    assert statistics.stdev(at_landing) == pytest.approx(expected, rel=0.225)
 
 
 def test_a_body_without_the_seeded_cell_fails(one_cell):

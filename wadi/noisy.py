@@ -37,6 +37,14 @@ def channel_amplitude(drain_density, current, step):
     return held_sigma(drain_density / abs(current), step)
 
 
+def sampled_charge(capacitance, kelvin):
+    """Sigma of the charge that a node of CAPACITANCE keeps when its conducting switch opens, sqrt(kT C),
+    so that its voltage spreads by sqrt(kT / C)."""
+    if capacitance <= 0 or kelvin <= 0:
+        raise ValueError(f"capacitance {capacitance} and temperature {kelvin} must be positive")
+    return math.sqrt(BOLTZMANN * kelvin * capacitance)
+
+
 def transistors(text, name):
     """Kit transistors of a subcircuit as (instance, drain, gate, source, bulk, model), in order."""
     _, body = subcircuit(text, name)
@@ -51,7 +59,7 @@ def transistors(text, name):
     return found
 
 
-def noisy_copy(text, name, copy, sources):
+def noisy_copy(text, name, copy, sources, offsets=()):
     """A copy of subcircuit NAME as COPY, with seeded channel noise across some of its transistors.
 
     SOURCES maps an instance to the parameter of its scale c. The noise is a current
@@ -61,12 +69,20 @@ def noisy_copy(text, name, copy, sources):
     1 pA under |Id| keeps the square root smooth where the current changes sign. The current is
     read by a 0 V source that carries the device alone, and every card stays in its place, so the
     copy draws its mismatch exactly as the original.
+
+    Each instance in OFFSETS also gets a source V<instance>_offset between its gate net and its gate,
+    a PULSE at 0 V, which the bench sets to step to a constant offset and hold it.
     """
     header, body = subcircuit(text, name)
     wanted = {instance.lower(): parameter for instance, parameter in sources.items()}
+    shifted = {instance.lower() for instance in offsets}
     lines = [" ".join([header[0], copy] + header[2:])]
     for words in body:
         instance = words[0].lower()
+        if instance in shifted:
+            shifted.remove(instance)
+            lines.append(f"V{instance}_offset {words[2]} {instance}_gate PULSE(0 0 0 1e-11 1e-11 1 2)")
+            words = words[:2] + [f"{instance}_gate"] + words[3:]
         if instance in wanted:
             parameter = wanted.pop(instance)
             drain, source = words[1], words[3]
@@ -77,7 +93,7 @@ def noisy_copy(text, name, copy, sources):
                       f"I={{{parameter}}}*pow({sense}*{sense}+1e-24,0.25)*v({instance}_noise)"]
             words = [words[0], f"{instance}_drain"] + words[2:]
         lines.append(" ".join(words))
-    if wanted:
-        raise NetlistError(f"{name} has no instance {', '.join(sorted(wanted))}")
+    if wanted or shifted:
+        raise NetlistError(f"{name} has no instance {', '.join(sorted(set(wanted) | shifted))}")
     lines.append(f".ends {copy}")
     return "\n".join(lines) + "\n"
