@@ -130,10 +130,14 @@ adds seeded noise to the seeded cell of the fingerprint row, in its own copy of 
 netlist. Each latch device gets a channel noise current, drain to source, of density 4kT gamma gm
 sized at the cell's own metastable point from ``.noise`` (Q and QB tied, VBC at 0.75 VDD), held in
 steps of 20 ps, or a fifth of the latch's regeneration time constant where that is shorter (10 ps at
-ff in the recorded run). The current
-scales with the square root of the device's drain current, so a device that carries none, as both
-nodes float near ground before the release, injects nothing. The noise seed is kept apart from the
-mismatch seed, and the corner's regenerations and the 1.8 V, 27 C one take different noise seeds.
+ff in the recorded run). The current scales with the square root of the device's drain current, so
+a device that carries none, as both nodes float near ground before the release, injects nothing.
+Each latch device also gets a constant gate offset, drawn once a regeneration, that carries its
+flicker noise from one over ten years up to the latch's band (3 to 7% of the thermal variance at the
+five corners). Each storage node takes a kT/C charge sample as the wordline turns off (1.0 mV rms on
+the split at tt, with C taken at 0 V, where the wordline's fall leaves the nodes). Every noise seed
+is kept apart from the mismatch seed, and the corner's regenerations and the 1.8 V, 27 C one take
+different noise seeds.
 
 .. list-table::
    :header-rows: 1
@@ -143,29 +147,31 @@ mismatch seed, and the corner's regenerations and the 1.8 V, 27 C one take diffe
      - Latch estimate of the noise part
    * - tt
      - 0.98%
-     - 3.3%
+     - 3.4%
    * - ss
-     - 2.1%
+     - 1.95%
      - 3.4%
    * - ff
-     - 1.4%
+     - 1.95%
      - 5.2%
    * - sf
-     - 0.20% (255 seeds, one run failed)
+     - 0.59%
      - 3.7%
    * - fs
-     - 2.0%
-     - 2.8%
+     - 2.73%
+     - 2.9%
 
 The HD with noise is the pooled within-class distance of two noisy regenerations at the corner
-against one noisy regeneration at 1.8 V and 27 C (``make noise-hd``, extracted cell and loads,
-folder ``build/noise-hd``), so it holds both the corner's flips and the noise's. CI runs the smoke
-row hd_within_noise at tt and ss on 32 seeds. The latch estimate (row noise_hd_estimate) takes the
-tie current's density at the metastable point from ``.noise``, sigma^2 = S tau / (4 C^2), against
-the trip-point offset of 256 cells (13.3 mV at tt). It reads 1.3 to 4 times the bench. Regenerating
-64 seeded cells 16 times each (``make flip-prob``) gave a mean flip probability of 1.76% at tt and
-0.59% at ss, against 2.37% and 2.44% from the estimate. Most cells never flip, and the few that do
-lie near balance (tt seed 5 flipped 9 times in 16).
+against one noisy regeneration at 1.8 V and 27 C (``make noise-hd`` on the noise code of commit
+cdc37b1, extracted cell and loads, folder ``build/noise-hd``), so it holds both the corner's flips
+and the noise's. Every corner meets the 6% target. CI runs the smoke row hd_within_noise at tt and
+ss on 32 seeds. The latch estimate (row noise_hd_estimate) takes the tie current's density S at the
+metastable point from ``.noise``, with sigma^2 = S tau / C^2 on the split (the difference of the two
+node currents has density 4S), against the tie-current offset of 256 cells (13.3 mV at tt). It reads
+1.1 to 6 times the bench. Regenerating 64 seeded cells 16 times each (``make flip-prob``, same code,
+folder ``build/flip-prob``) gave a mean flip probability of 1.95% at tt and 0.78% at ss, against
+2.37% and 2.44% from the estimate. Most cells never flip, and the few that do lie near balance (tt
+seed 5 flipped 9 times in 16).
 
 Generation time and the timed model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -496,19 +496,167 @@ noise-hd`` failed every ff run on that check, before the step adapted, and ff wa
 that the corner and 1.8 V, 27 C give sources to the same devices; the devices are now chosen by
 their gate, and a rerun of that seed gave no flip. Flicker noise is left out.
 
+kT/C sample left out of the noisy bench
+--------------------------------------
+
+In the discharge each storage node sits on its conducting access device at Vds = 0, and the
+wordline's fall freezes a kT/C sample of its thermal noise on the floating node until the release.
+The noisy bench's sources started 1 ns before the release and the access devices had none, so it
+left out a term of about 1 mV on the split, the same order as the latch's own noise, and the bench's
+own test forbade any such shift of the split at release.
+
+The bench now puts one seeded charge pulse of sqrt(kT C) on Q and on QB, 0.5 ns after the wordline's
+fall has ended, drawn from a seed of its own and scaled with the noise amplitude, so that zero
+amplitude still gives the noiseless bit. The release-shift test runs with the sample off
+(``--at noise_sample=0``). The sample's own test runs 90 short regenerations of the one-cell test
+row that stop at the release and compares the split's spread with sqrt(2kT/C). It allows 22.5%,
+three standard errors of a sample deviation over 90 draws, fixed before the run. It read 0.970 mV
+against 0.964 mV (8.91 fF at 27 C) in 1.8 s (``tests/test_noisy.py``).
+
+Two faults were met on the way. The capacitance was first taken where the noise sources are sized,
+at the metastable point with Q and QB tied and VBC at 0.75 VDD. That gave 9.55 fF at tt seed 1,
+where a known charge put on the floating node in the transient moved the split as 7.97 fF would,
+because at the metastable point the pull-downs' inverted channels add about 1.5 fF that the frozen
+node does not have. The sample would have been 20% high on the split. The capacitance is now taken
+by the same tie admittance with Q, QB, VBC and the wordline at 0 V (8.02 fF). That operating point
+floated at first, since junction leakage from the loads' wells settled the nodes at 0.111 V, so the
+nodes are held at 0 V through a 1e6 H choke that is switched in for that analysis only. Note that
+this departs from the plan's wording, which took C from the noise bench's metastable point.
+
+Flicker noise at each corner
+----------------------------
+
+Flicker is frozen over an enrollment and differs between an enrollment and a later reconstruction,
+so the mask cannot catch it. The noise bench now sweeps the tie current's density at the metastable
+point from 1 nHz to 1 THz (four points a decade, ``.noise`` of 16 cells) and integrates its flicker
+part from one over ten years up through the latch's weight 1/(1 + (2 pi f tau)^2), which integrates
+white noise to S/(4 tau). It prints the share of the variance against the thermal share, and the
+plan's 1/f formula 4 tau f_c ln(1/(2 pi tau f_low)) beside it (``signoff sim signoff/wadi.toml noise
+--corner tt,ss,ff,sf,fs --samples 2``, folder ``build/h2/noise``, extracted cell):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tau
+     - Flicker corner
+     - Share, measured spectrum
+     - Share, 1/f formula
+     - Gate offset sigma a device
+   * - tt
+     - 0.63 to 0.64 ns
+     - 1.18 to 1.27 MHz
+     - 4.9%
+     - 11.7 to 11.8%
+     - 0.28 mV
+   * - ss
+     - 58.6 to 60.0 ns
+     - 5.7 to 6.4 kHz
+     - 2.9 to 3.0%
+     - 4.7 to 4.9%
+     - 0.19 mV
+   * - ff
+     - 83 to 84 ps
+     - 8.6 to 8.8 MHz
+     - 4.5%
+     - 11.9%
+     - 0.30 mV
+   * - sf
+     - 1.20 to 1.22 ns
+     - 0.50 to 0.54 MHz
+     - 4.3%
+     - 9.4%
+     - 0.28 mV
+   * - fs
+     - 363 to 371 ps
+     - 3.2 to 3.5 MHz
+     - 7.1%
+     - 19.0 to 19.1%
+     - 0.28 mV
+
+The offset sigmas are medians over the 256 seeds of ``make noise-hd``. The plan expected flicker at
+ss to be several times the thermal share, but it took tt's flicker corner with ss's tau. In weak
+inversion tau f_c stays about constant, and the corner at ss is 6 kHz, so the share is 3%. The 1/f
+formula reads 1.6 to 2.7 times the measured spectrum, because the tie's flicker falls as about
+f^-0.85 near its corner (the nfet model's exponent is 0.84).
+
+No corner passes a quarter of the thermal share, where the plan adds gate offsets. The noisy bench
+adds them at every corner all the same, because they cost no simulation time and a threshold would
+treat the cells of one corner unlike another's. Each latch device gets one seeded constant offset
+in series with its gate, drawn once a regeneration from a seed of its own, with
+
+    sigma^2 = integral from f_low of S_Id,fl(f) / gm^2 / (1 + (2 pi f tau)^2) df
+
+where S_Id,fl is the device's drain flicker density at the metastable point (its thermal drain
+density times the ratio of its ``1overf`` to its ``id`` contribution in ``.noise``). For a 1/f
+density this gives K ln(1/(2 pi tau f_low)), and summed over the devices it gives back the 1/f
+formula. At ss the transient decides 1 to 8 ns after the release, well before the metastable tau
+of about 60 ns, and offsets sized with a 1 ns band would carry about 1.6 times the variance, about
+2% more noise variance in all.
+
+Flicker offsets moved the split at release
+------------------------------------------
+
+The offsets were first set from the start of each run. In the first whole ``make noise-hd`` on that
+code, at fs seed 162, a regeneration whose kT/C sample should have moved the split at release by
++1.0 mV moved it by -5.3 mV. A rerun at a 10 ps step showed that the offsets themselves changed
+nothing. They changed the solver's step sequence through the wordline's fall, and the fingerprint
+deck's 0.25 ns largest step resolves that fall's charge injection only to a few mV. The offsets now
+step on together with the kT/C sample, after the wordline is off. That run was dropped and the
+flip-probability run that had started after it was stopped, and both were run again whole. With
+the sample off and the offsets on, the split at release moves by 0.008 to 0.23 mV at the five
+corners (4 seeds each, folder ``build/h2/shift``), and over all 2,560 regenerations of the final
+``make noise-hd`` the split at release stays within 0.7 mV of the sample's own part.
+
+The same step leaves the noiseless fingerprint bench a few mV of error in the split after the
+wordline's fall: at fs seed 162 the split at release is 7.11 mV at the 0.25 ns step and 4.02 mV at
+10 ps. That can decide a cell within a few mV of balance. The fingerprint bench is unchanged, and
+the case is listed in ``signoff/pending`` (``fingerprint-step``).
+
 Noise figures
 -------------
 
-``make noise-hd`` (folders ``build/noise-hd/noisy`` for tt, ss, sf and fs and
-``build/noise-hd/noisy_ff`` for ff, extracted cell and loads) gave a pooled within-class distance
-with noise on 256 seeds of 0.98% at tt, 2.15% at ss, 1.37% at ff, 0.20% at sf (255 seeds) and
-1.95% at fs. Each seed's figure is two noisy regenerations at the corner against one noisy one at
-1.8 V and 27 C, so it holds the corner's flips too (ss has 2.3% without noise). The smoke row of CI
-(32 seeds) adds about 8 CPU-minutes.
+``make noise-hd`` and ``make flip-prob`` were run again, whole, on the noise code of commit cdc37b1
+(the earlier figures came from two revisions of the bench). Their recipes ran by hand with four jobs
+(``signoff sim signoff/wadi.toml noisy --corner tt,ss,sf,fs --samples 256``, ``noisy --corner ff
+--samples 256 --at noise_step_ps=10`` and ``noise --corner tt,ss,ff,sf,fs --samples 2``, folders
+``build/noise-hd/noisy``, ``build/noise-hd/noisy_ff`` and ``build/noise-hd/noise``, log
+``build/noise-hd.log``, extracted cell and loads) because the target's ``make all`` would have
+rewritten files that other runs were using. No run failed. They took 145 CPU-minutes.
 
-The latch estimate (``signoff sim signoff/wadi.toml noise --corner tt,ss,ff,sf,fs --samples 2``,
-folder ``build/noise-hd/noise``) takes the offsets from the tie currents of 256 extracted cells and
-the noise from the tie current's density at the metastable point:
+Each seed's figure is two noisy regenerations at the corner against one noisy one at 1.8 V and 27 C,
+with channel noise, the kT/C sample and the flicker offsets, so it holds the corner's flips too:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - HD with noise, 256 seeds
+     - Before the sample and offsets
+     - Latch estimate
+   * - tt
+     - 0.98% (5 of 512)
+     - 0.98%
+     - 3.4%
+   * - ss
+     - 1.95% (10)
+     - 2.15%
+     - 3.4%
+   * - ff
+     - 1.95% (10)
+     - 1.37%
+     - 5.2%
+   * - sf
+     - 0.59% (3)
+     - 0.20% (255 seeds)
+     - 3.7%
+   * - fs
+     - 2.73% (14)
+     - 1.95%
+     - 2.9%
+
+Every corner meets the 6% target. The latch estimate takes the offsets from the tie currents of 256
+extracted cells and the noise from the tie current's density at the metastable point:
 
 .. list-table::
    :header-rows: 1
@@ -540,12 +688,14 @@ the noise from the tie current's density at the metastable point:
 
 The old half-cell estimate gave 0.39 mV and 1.3% at tt. ``make flip-prob`` regenerated 64 seeded
 cells 16 times each (``signoff sim signoff/wadi.toml noisy --corner tt,ss --samples 64 --at
-noise_runs=16``, then ``python3 -m wadi.flips``, folder ``build/h3/flip-prob``): the mean flip
-probability was 1.76% at tt and 0.59% at ss, against 2.37% and 2.44% from the estimate, and the pair
-distance 1.85% and 0.99% against 3.35% and 3.45%. Only seeds 5 (9 of 16), 33 (8 of 16) and 61 (1 of
-16) flipped at tt, and 11 (4 of 16) and 61 (2 of 16) at ss. The transient reads below the estimate,
-1.4 times at tt and about 4 times at ss, because the decision is taken while VBC rises, not at the
-static point of 0.75 VDD, and with so few flipping cells the figure is uncertain.
+noise_runs=16`` and ``noise --corner tt,ss --samples 2``, then ``python3 -m wadi.flips``, folder
+``build/flip-prob``, 53 CPU-minutes): the mean flip probability was 1.95% at tt and 0.78% at ss,
+against 2.37% and 2.44% from the estimate, and the pair distance 2.16% and 1.22% against 3.35% and
+3.45%. Only seeds 5 (9 of 16), 33 (8 of 16) and 61 (3 of 16) flipped at tt, and 11 (5 of 16) and
+61 (3 of 16) at ss. The earlier run (before the sample and offsets) gave 1.76% and 0.59%. The
+transient reads below the estimate, 1.2 times at tt and about 3 times at ss, because the decision
+is taken while VBC rises, not at the static point of 0.75 VDD, and with so few flipping cells the
+figure is uncertain.
 
 CI time with the second phase's rows
 ------------------------------------
