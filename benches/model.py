@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Model bench: the timed model's parameters from block runs, against the extracted core."""
 
-import math
 import os
 import re
 import statistics
@@ -15,10 +14,10 @@ sys.path.insert(0, HERE)
 from fingerprint import deck as fingerprint_deck, measures, wire_loads  # noqa: E402
 from wadi.batch import run_deck  # noqa: E402
 from wadi.gentime import generation_time, settle_entry  # noqa: E402
-from wadi.model import (add_to_subcircuit, decision_floor, decision_law, error_pct, imbalance,  # noqa: E402
-                        printed_currents, read_bits, row_of_seed, seed_of, sign_errors, weakest)
+from wadi.model import (add_to_subcircuit, decision_floor, decision_law, error_pct, finish_law,  # noqa: E402
+                        imbalance, printed_currents, read_bits, row_of_seed, seed_of, sign_errors, weakest)
 from wadi.stats import bit_of, bit_or_none  # noqa: E402
-from wadi.waves import WaveError, column, crossing, read_wrdata, value_at  # noqa: E402
+from wadi.waves import WaveError, column, crossing, read_wrdata  # noqa: E402
 
 # Independent rows in the row bench: 128 cells give the decision law its fit
 ROW_COPIES = 8
@@ -92,10 +91,9 @@ def row_circuit(header, netlist, loads):
              "Vwl wl_src 0 PULSE(0 {vdd} 11n 0.1n 0.1n 9.9n 1u)"]
     initial = []
     for copy in range(ROW_COPIES):
-        # drivers as in the generation-time bench; the header's supply through its own ammeter
+        # drivers as in the generation-time bench
         lines += [f"Rbcsw{copy} bcsw_src bcsw{copy} 4.7k", f"Rwl{copy} wl_src wl{copy} 1.5k",
-                  f"Rblgnd{copy} blgnd_src blgnd{copy} 1k", f"Vhdr{copy} vdd hdr{copy} 0",
-                  f"XH{copy} bcsw{copy} vbc{copy} hdr{copy} wadi_hdr",
+                  f"Rblgnd{copy} blgnd_src blgnd{copy} 1k", f"XH{copy} bcsw{copy} vbc{copy} vdd wadi_hdr",
                   f"Cvbc{copy} vbc{copy} 0 {{cvbc}}", f"Cwl{copy} wl{copy} 0 {{cwl}}"]
         for cell in range(COLUMNS):
             name = f"{copy}_{cell}"
@@ -112,7 +110,6 @@ def row_deck(header, netlist, loads, stop):
     saved = ["v(bcsw0)", "v(wl0)"]
     for copy in range(ROW_COPIES):
         saved += [f"v(x{copy}_{cell}.{node})" for cell in range(COLUMNS) for node in ("q", "qb")]
-        saved += [f"v(vbc{copy})", f"i(vhdr{copy})"]
     lines = [f"* wadi-print model parameters: {ROW_COPIES} rows regenerated",
              *row_circuit(header, netlist, loads),
              ".save " + " ".join(saved), ".control", "set num_threads=1", "set wr_singlescale",
@@ -145,30 +142,17 @@ def row_imbalance_deck(header, netlist, loads, vdd):
 
 
 def row_figures(folder, vdd):
-    """VBC at release, the row's charge capacitance and discharge time, and each cell's timing.
+    """The rows' discharge time, and each cell's decision and settling times from the header's release.
 
     A cell decides when its low node last enters the band of ground, and settles when its high node
-    has entered the band of VDD as well. Returns the row figures and the decision and settling times
-    of the cells in deck order, from the header's release.
+    has entered the band of VDD as well.
     """
     table = read_wrdata(os.path.join(folder, "rows.txt"))
     times = column(table, "time")
     start = crossing(times, column(table, "v(bcsw0)"), vdd / 2, -1, after=RELEASE - 2e-9)
     wordline = crossing(times, column(table, "v(wl0)"), vdd / 2, 1)
-    decisions, settles, lags, discharges, starts, charges = [], [], [], [], [], []
+    decisions, settles, discharges = [], [], []
     for copy in range(ROW_COPIES):
-        vbc = column(table, f"v(vbc{copy})")
-        current = column(table, f"i(vhdr{copy})")
-        starts.append(value_at(times, vbc, start))
-        charged = crossing(times, vbc, 0.9 * vdd, 1, after=start)
-
-        # charge that the header gives the row from its release to the end
-        charge = 0.0
-        for index in range(1, len(times)):
-            if times[index] > start:
-                charge += 0.5 * (current[index] + current[index - 1]) * (times[index] - times[index - 1])
-        charges.append(charge)
-
         for cell in range(COLUMNS):
             q = column(table, f"v(x{copy}_{cell}.q)")
             qb = column(table, f"v(x{copy}_{cell}.qb)")
@@ -177,39 +161,24 @@ def row_figures(folder, vdd):
             settle = max(settle_entry(times, q, vdd, start), settle_entry(times, qb, vdd, start))
             decisions.append(settle_entry(times, low, vdd, start) - start)
             settles.append(settle - start)
-            lags.append(settle - charged)
 
             # both nodes below 10% of the supply after the wordline rises
             both = [max(a, b) for a, b in zip(q, qb)]
             discharges.append(crossing(times, both, 0.1 * vdd, -1, after=wordline) - wordline)
-
-    # The slowest eighth to decide shows how long a high node takes to follow its decision.
-    slowest = sorted(range(len(decisions)), key=lambda index: decisions[index])[-len(decisions) // 8:]
-    v_start = sum(starts) / len(starts)
-    figures = {"v_start_v": v_start, "c_row_f": sum(charges) / len(charges) / (vdd - v_start),
-               "t_discharge_ns": max(discharges) * 1e9, "t_follow_ns": statistics.median(lags) * 1e9,
-               "t_finish_ns": statistics.median(settles[index] - decisions[index] for index in slowest) * 1e9}
-    return figures, decisions, settles
+    return {"t_discharge_ns": max(discharges) * 1e9}, decisions, settles
 
 
-def block_deck(header, netlist, loads, c_row, v_start, stop):
-    """Header into the row's capacitance, decoder with its row, sense amplifier, one write."""
+def block_deck(header, netlist, loads, stop):
+    """Decoder with its row, sense amplifier, one write."""
     params = " ".join(f"{name}={farads:.4e}" for name, farads in loads.items())
     row_cells = "\n".join(f"XW{cell} vdd vdd wl5 vdd vdd 0 wadi_cell" for cell in range(COLUMNS))
     wordlines = " ".join(f"wl{index}" for index in range(16))
     switches = " ".join(f"dbcsw{index}" for index in range(16))
-    return f"""* wadi-print model parameters: header, decoder, sense amplifier, write
+    return f"""* wadi-print model parameters: decoder, sense amplifier, write
 .include {header}
 .include {netlist}
-.param {params} crow={c_row:.4e}
+.param {params}
 Vdd vdd 0 {{vdd}}
-
-* header charging the row from where the discharge left it
-Vbcsw bcsw_src 0 PULSE({{vdd}} 0 1n 0.1n 0.1n 1u 2u)
-Rbcsw bcsw_src bcsw 4.7k
-XH bcsw vbc vdd wadi_hdr
-Crow vbc 0 {{crow}}
-.ic v(vbc)={v_start:.4f}
 
 * decoder at row 5 with the row's cells and header on its outputs, pins through 1 kohm
 Va0 a0 0 {{vdd}}
@@ -256,7 +225,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 0.01n {stop * 1e9:.0f}n 0 0.05n
-wrdata blocks.txt v(bcsw) v(vbc) v(wlen) v(wl5) v(hdroff) v(dbcsw5) v(saen) v(q) v(wwl) v(xc.q)
+wrdata blocks.txt v(wlen) v(wl5) v(hdroff) v(dbcsw5) v(saen) v(q) v(wwl) v(xc.q)
 echo "blocks_done"
 quit
 .endc
@@ -264,14 +233,11 @@ quit
 """
 
 
-def block_figures(folder, vdd, c_row, v_start):
-    """Header resistance from charging the row's capacitance alone, and the decoder, sense and write delays."""
+def block_figures(folder, vdd):
+    """The decoder, sense and write delays."""
     table = read_wrdata(os.path.join(folder, "blocks.txt"))
     times = column(table, "time")
     half = vdd / 2
-    on = crossing(times, column(table, "v(bcsw)"), half, -1)
-    charged = crossing(times, column(table, "v(vbc)"), 0.9 * vdd, 1, after=on)
-    r_header = (charged - on) / (c_row * math.log((vdd - v_start) / (0.1 * vdd)))
     wlen = crossing(times, column(table, "v(wlen)"), half, 1)
     hdroff = crossing(times, column(table, "v(hdroff)"), half, 1)
     t_decoder = max(crossing(times, column(table, "v(wl5)"), half, 1) - wlen,
@@ -280,7 +246,7 @@ def block_figures(folder, vdd, c_row, v_start):
     t_sense = crossing(times, column(table, "v(q)"), half, 1, after=saen) - saen
     wordline = crossing(times, column(table, "v(wwl)"), half, 1)
     t_write = crossing(times, column(table, "v(xc.q)"), half, -1) - wordline
-    return {"r_header_ohm": r_header, "t_decoder_ns": t_decoder * 1e9,
+    return {"t_decoder_ns": t_decoder * 1e9,
             "t_sense_ns": t_sense * 1e9, "t_write_ns": t_write * 1e9}
 
 
@@ -402,9 +368,9 @@ def run_model(folder, params_path, bits_path):
 def measure_parameters(folder, header, netlist, corner, seed, vdd):
     """Runs the block decks and writes the model's parameter file.
 
-    Without a seed the cells carry no mismatch, so every row gets the row deck's median decision.
-    Returns the file's path, its figures and, with a seed, the law's access weight and floor and the
-    core's load and access imbalances by row.
+    Without a seed the cells carry no mismatch, so every row gets the row deck's median decision and
+    settles when the median cell does. Returns the file's path, its figures and, with a seed, the
+    law's access weight and floor and the core's load and access imbalances by row.
     """
     loads = wire_loads(netlist)
 
@@ -418,16 +384,21 @@ def measure_parameters(folder, header, netlist, corner, seed, vdd):
         except WaveError:
             if stop == ROW_WINDOWS[-1]:
                 raise
-    params = {"vdd_v": vdd, **row_params}
+    params = dict(row_params)
+    decisions_ns = [time * 1e9 for time in decisions]
+    settles_ns = [time * 1e9 for time in settles]
 
     core = None
     if seed is None:
-        params.update(decision_1na_ns=statistics.median(decisions) * 1e9, decision_tau_ns=0.0)
+        lags = [settle - decision for decision, settle in zip(decisions_ns, settles_ns)]
+        params.update(t_settle_ns=statistics.median(settles_ns), t_finish_ns=statistics.median(lags),
+                      t_recover_ns=0.0, decision_1na_ns=statistics.median(decisions_ns), decision_tau_ns=0.0)
         params.update({f"imbalance_row{row}_na": 1.0 for row in range(ROWS)})
     else:
+        t_settle, t_finish, t_recover = finish_law(decisions_ns, settles_ns)
+        params.update(t_settle_ns=t_settle, t_finish_ns=t_finish, t_recover_ns=t_recover)
         deck, named = row_imbalance_deck(header, held_cell_netlist(folder, netlist), loads, vdd)
         row_loads, row_accesses = imbalances(run_deck(folder, "rows_held", deck, "access_done"), named)
-        decisions_ns = [time * 1e9 for time in decisions]
         start, tau, weight = decision_law(decisions_ns, row_loads, row_accesses)
         sizes = [imbalance(load, access, weight) for load, access in zip(row_loads, row_accesses)]
         floor = decision_floor(start, tau, decisions_ns, sizes, count=BALANCED_CELLS)
@@ -442,9 +413,9 @@ def measure_parameters(folder, header, netlist, corner, seed, vdd):
             core["accesses"].append(core_accesses[cells])
             params[f"imbalance_row{row}_na"] = weakest(core_loads[cells], core_accesses[cells], weight, floor) * 1e9
 
-    run_deck(folder, "blocks", block_deck(header, netlist, loads, params["c_row_f"], params["v_start_v"],
-                                          max(40e-9, 4 * statistics.median(settles))), "blocks_done")
-    params.update(block_figures(folder, vdd, params["c_row_f"], params["v_start_v"]))
+    run_deck(folder, "blocks", block_deck(header, netlist, loads, max(40e-9, 4 * statistics.median(settles))),
+             "blocks_done")
+    params.update(block_figures(folder, vdd))
     path = os.path.join(folder, "wadi.params")
     with open(path, "w") as handle:
         handle.write(f"# wadi_macro model parameters at {corner}, seed {seed or 'none'}, from benches/model.py\n")

@@ -23,18 +23,15 @@ module wadi_macro (
     localparam int ROWS = 16;
 
     // Figures from +wadi_params
-    real vdd_v;
     real t_decoder_ns;
     real t_sense_ns;
     real t_write_ns;
     real t_discharge_ns;
-    real r_header_ohm;
-    real c_row_f;
-    real v_start_v;
-    real t_follow_ns;
+    real t_settle_ns;
+    real t_finish_ns;
+    real t_recover_ns;
     real decision_1na_ns;
     real decision_tau_ns;
-    real t_finish_ns;
     real imbalance_na [ROWS];
 
     logic [15:0] fingerprint [ROWS];
@@ -47,22 +44,20 @@ module wadi_macro (
 
     // Generation time of row r from the header's release
     function automatic real generation_ns(int r);
-        real rc_ns, t_charge_ns, t_decision_ns;
+        real t_decision_ns, t_cell_ns, later_ns, gap_ns;
 
-        // VBC(t) = VDD - (VDD - v_start_v) exp(-t / RC) through the header, from where the
-        // discharge left it to within 10% of VDD
-        rc_ns = r_header_ohm * c_row_f * 1.0e9;
-        t_charge_ns = rc_ns * $ln((vdd_v - v_start_v) / (0.1 * vdd_v));
-
-        // the row's most balanced cell decides last, and its high node reaches the band
-        // t_finish_ns later
+        // the row's most balanced cell decides last, at t1 + tau ln(1 nA / I)
         t_decision_ns = decision_1na_ns + decision_tau_ns * $ln(1.0 / imbalance_na[r]);
 
-        // An ordinary cell trails VBC by t_follow_ns. A row whose slowest cell decides before VBC
-        // is up waits for VBC.
-        if (t_decision_ns + t_finish_ns > t_charge_ns + t_follow_ns)
-            return t_decision_ns + t_finish_ns;
-        return t_charge_ns + t_follow_ns;
+        // Its high node reaches the band t_finish_ns after that, and every other node once VBC has
+        // recovered, t_settle_ns after the release. Both shortfalls decay over t_recover_ns, so the
+        // later of the two gains t_recover_ns ln(1 + exp(-gap / t_recover_ns)).
+        t_cell_ns = t_decision_ns + t_finish_ns;
+        later_ns = (t_cell_ns > t_settle_ns) ? t_cell_ns : t_settle_ns;
+        gap_ns = (t_cell_ns > t_settle_ns) ? t_cell_ns - t_settle_ns : t_settle_ns - t_cell_ns;
+        if (t_recover_ns == 0.0)
+            return later_ns;
+        return later_ns + t_recover_ns * $ln(1.0 + $exp(-gap_ns / t_recover_ns));
     endfunction
 
     // ---- Parameter and fingerprint files ----
@@ -178,18 +173,15 @@ module wadi_macro (
     endfunction
 
     task automatic take_figures();
-        vdd_v           = figure("vdd_v");
         t_decoder_ns    = figure("t_decoder_ns");
         t_sense_ns      = figure("t_sense_ns");
         t_write_ns      = figure("t_write_ns");
         t_discharge_ns  = figure("t_discharge_ns");
-        r_header_ohm    = figure("r_header_ohm");
-        c_row_f         = figure("c_row_f");
-        v_start_v       = figure("v_start_v");
-        t_follow_ns     = signed_figure("t_follow_ns");
+        t_settle_ns     = figure("t_settle_ns");
+        t_finish_ns     = signed_figure("t_finish_ns");
+        t_recover_ns    = signed_figure("t_recover_ns");
         decision_1na_ns = signed_figure("decision_1na_ns");
         decision_tau_ns = signed_figure("decision_tau_ns");
-        t_finish_ns     = signed_figure("t_finish_ns");
         for (int r = 0; r < ROWS; r++)
             imbalance_na[r] = figure($sformatf("imbalance_row%0d_na", r));
 
@@ -200,9 +192,10 @@ module wadi_macro (
         if (!(decision_tau_ns >= 0.0))
             $fatal(1, "wadi_macro: %s gives decision_tau_ns = %g, which must not be negative", params_path,
                    decision_tau_ns);
-        if (!(v_start_v < vdd_v))
-            $fatal(1, "wadi_macro: %s gives v_start_v = %g, not below vdd_v = %g", params_path,
-                   v_start_v, vdd_v);
+        // cells without mismatch all settle at once
+        if (!(t_recover_ns >= 0.0))
+            $fatal(1, "wadi_macro: %s gives t_recover_ns = %g, which must not be negative", params_path,
+                   t_recover_ns);
     endtask
 
     // Line r is row r, character c is column c

@@ -5,7 +5,8 @@ import subprocess
 import pytest
 
 from wadi.model import (ModelError, add_to_subcircuit, bits_from_runs, decision_floor, decision_law, error_pct,
-                        printed_currents, read_bits, row_of_seed, seed_of, sign_errors, weakest, write_bits)
+                        finish_law, printed_currents, read_bits, row_of_seed, seed_of, settle_time, sign_errors,
+                        weakest, write_bits)
 
 ROOT = __import__("pathlib").Path(__file__).resolve().parent.parent
 
@@ -61,6 +62,46 @@ def test_floor_meets_the_mean_of_the_most_balanced_cells_in_either_order():
 def test_floor_refuses_flat_law_or_unequal_input(tau, sizes, count):
     with pytest.raises(ModelError):
         decision_floor(9.0, tau, [6.0, 7.0, 1.0, 5.0, 2.0], sizes, count=count)
+
+
+def test_settle_time_is_the_later_of_row_and_cell_with_their_overlap():
+    # row-limited, cell-limited, and the two tails meeting: the later one gains t_recover ln 2
+    assert settle_time(1.0, 4.5, 0.4, 0.0) == 4.5
+    assert settle_time(6.0, 4.5, 0.4, 0.0) == pytest.approx(6.4)
+    assert settle_time(4.1, 4.5, 0.4, 0.5) == pytest.approx(4.5 + 0.5 * math.log(2))
+    assert settle_time(1.0, 4.5, 0.4, 0.5) == pytest.approx(4.5 + 0.5 * math.log1p(math.exp(-3.1 / 0.5)))
+    assert settle_time(7.0, 4.5, 0.4, 0.5) == pytest.approx(7.4 + 0.5 * math.log1p(math.exp(-2.9 / 0.5)))
+    assert settle_time(7.0, 4.5, 0.4, 0.25) < settle_time(7.0, 4.5, 0.4, 0.5)
+
+
+def finish_cells(t_settle, t_finish, t_recover):
+    """Cells whose settling times follow settle_time exactly, from a fixed spread of decisions."""
+    decisions = [1.4 + 6.0 * ((17 * index) % 41 / 40) ** 2 for index in range(64)]
+    return decisions, [settle_time(decision, t_settle, t_finish, t_recover) for decision in decisions]
+
+
+def test_finish_law_recovers_its_three_figures_in_either_order():
+    decisions, settles = finish_cells(4.45, 0.38, 0.5)
+    assert finish_law(decisions, settles) == pytest.approx((4.45, 0.38, 0.5), abs=1e-6)
+    assert finish_law(decisions[::-1], settles[::-1]) == pytest.approx((4.45, 0.38, 0.5), abs=1e-6)
+    assert finish_law(*finish_cells(3.2, 0.7, 0.25)) == pytest.approx((3.2, 0.7, 0.25), abs=1e-6)
+
+
+@pytest.mark.parametrize("change", ["short", "unequal", "early", "alike", "nan"])
+def test_finish_law_refuses_short_unequal_or_garbled_input(change):
+    decisions, settles = finish_cells(4.45, 0.38, 0.5)
+    if change == "short":
+        decisions, settles = decisions[:3], settles[:3]
+    elif change == "unequal":
+        settles = settles[:-1]
+    elif change == "early":
+        settles[5] = decisions[5] - 0.1
+    elif change == "alike":
+        decisions, settles = [5.0] * 8, [5.4] * 8
+    else:
+        settles[7] = float("nan")
+    with pytest.raises(ModelError):
+        finish_law(decisions, settles)
 
 
 def test_weakest_cell_is_the_smallest_imbalance_in_either_order():
@@ -166,13 +207,14 @@ def test_short_or_garbled_file_fails(tmp_path, text):
         read_bits(path)
 
 
-PARAMS = {"vdd_v": "1.62", "v_start_v": "0.6", "c_row_f": "2.6e-13", "r_header_ohm": "7800", "t_follow_ns": "0.13",
-          "decision_1na_ns": "9.2", "decision_tau_ns": "0.98", "t_finish_ns": "0.5", "t_discharge_ns": "0.35",
-          "t_decoder_ns": "0.46", "t_sense_ns": "0.8", "t_write_ns": "0.15",
-          **{f"imbalance_row{row}_na": "1000" for row in range(16)}}
+PARAMS = {"t_settle_ns": "4.45", "t_finish_ns": "0.4", "t_recover_ns": "0.45", "decision_1na_ns": "9.2",
+          "decision_tau_ns": "0.98", "t_discharge_ns": "0.35", "t_decoder_ns": "0.46", "t_sense_ns": "0.8",
+          "t_write_ns": "0.15", **{f"imbalance_row{row}_na": "1000" for row in range(16)}}
 
-# VBC reaches 90% of VDD RC ln((VDD - v_start) / 0.1 VDD) after the release
-T_CHARGE_NS = 7800 * 2.6e-13 * 1e9 * math.log((1.62 - 0.6) / 0.162)
+
+def expected_tgen(imbalance_na, t_recover=0.45):
+    """The model's equation in Python: the weakest cell's decision through settle_time."""
+    return settle_time(9.2 + 0.98 * math.log(1 / imbalance_na), 4.45, 0.4, t_recover)
 
 
 def run_model(tmp_path, params, rtl=ROOT / "rtl/wadi_seq.sv", corner_file=ROOT / "model/fingerprint_tt.txt"):
@@ -193,23 +235,39 @@ def model_tgen(tmp_path, **changes):
     return float(re.search(r"^tgen_ns = (\S+)$", log, re.MULTILINE).group(1))
 
 
-def test_generation_waits_for_vbc_when_every_cell_decides_early(tmp_path):
-    assert model_tgen(tmp_path) == pytest.approx(T_CHARGE_NS + 0.13, abs=2e-3)
+def test_generation_waits_for_the_row_to_settle_when_every_cell_decides_early(tmp_path):
+    # 1000 nA decides at 2.43 ns, so the row's own settling at 4.45 ns holds, plus a little overlap
+    assert model_tgen(tmp_path) == pytest.approx(expected_tgen(1000), abs=2e-3)
+    assert 4.45 < expected_tgen(1000) < 4.47
+    assert model_tgen(tmp_path, t_recover_ns="0") == pytest.approx(4.45, abs=2e-3)
 
 
 def test_generation_follows_its_own_rows_most_balanced_cell(tmp_path):
-    slow = 9.2 + 0.98 * math.log(1 / 10) + 0.5
-    assert slow > T_CHARGE_NS + 0.13
+    slow = expected_tgen(10)
+    assert slow > 6.5
     assert model_tgen(tmp_path, imbalance_row5_na="10") == pytest.approx(slow, abs=2e-3)
-    assert model_tgen(tmp_path, imbalance_row5_na="5") == pytest.approx(slow + 0.98 * math.log(2), abs=2e-3)
-    assert model_tgen(tmp_path, imbalance_row4_na="10") == pytest.approx(T_CHARGE_NS + 0.13, abs=2e-3)
+    assert model_tgen(tmp_path, imbalance_row5_na="5") == pytest.approx(expected_tgen(5), abs=2e-3)
+    assert expected_tgen(5) - slow == pytest.approx(0.98 * math.log(2), abs=0.01)
+    assert model_tgen(tmp_path, imbalance_row4_na="10") == pytest.approx(expected_tgen(1000), abs=2e-3)
+
+
+def test_generation_where_cell_and_row_meet_gains_the_overlap(tmp_path):
+    # 4.05 ns decision plus 0.4 ns meets the row's 4.45 ns, so 0.45 ln 2 is added
+    meeting = math.exp((9.2 - 4.05) / 0.98)
+    assert model_tgen(tmp_path, imbalance_row5_na=f"{meeting:.6f}") == pytest.approx(4.45 + 0.45 * math.log(2),
+                                                                                    abs=2e-3)
+    assert model_tgen(tmp_path, imbalance_row5_na=f"{meeting:.6f}", t_recover_ns="0") == pytest.approx(4.45, abs=2e-3)
 
 
 @pytest.mark.parametrize("changes", [
     {"t_spare_ns": "1.0"},
+    {"r_header_ohm": "7800"},
     {"imbalance_row7_na": None},
+    {"t_settle_ns": None},
     {"decision_tau_ns": "0.9x"},
     {"decision_tau_ns": "-0.1"},
+    {"t_recover_ns": "-0.1"},
+    {"t_settle_ns": "0"},
     {"imbalance_row0_na": "0"},
 ])
 def test_model_refuses_unknown_missing_or_garbled_keys(tmp_path, changes):

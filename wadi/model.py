@@ -138,6 +138,94 @@ def decision_law(decisions, loads, accesses):
     return best[1:]
 
 
+def settle_time(decision, t_settle, t_finish, t_recover):
+    """When a cell that decides at `decision` has its high node in the band: the later of the row's own
+    settling (t_settle) and its decision plus t_finish, with the overlap of the two tails over
+    t_recover. The model's generation_ns computes the same."""
+    own = decision + t_finish
+    later = max(t_settle, own)
+    if t_recover == 0.0:
+        return later
+    return later + t_recover * math.log1p(math.exp(-abs(t_settle - own) / t_recover))
+
+
+# Steps of finish_law's fit
+FINISH_ITERATIONS = 200
+
+
+def finish_law(decisions, settles):
+    """Settling time against decision time, fitted by least squares, as (t_settle, t_finish, t_recover).
+
+    A high node is in the band once VBC has recovered from both its own charge and the dip that the
+    cell's own flip leaves on it, and both decay over t_recover, so settle_time's soft maximum holds.
+    """
+    count = len(decisions)
+    if count < 4 or len(settles) != count:
+        raise ModelError(f"{count} decisions and {len(settles)} settling times")
+    if not all(math.isfinite(value) for value in list(decisions) + list(settles)):
+        raise ModelError("a decision or settling time is not a finite number")
+    if any(settle < decision for decision, settle in zip(decisions, settles)):
+        raise ModelError("a cell settles before it decides")
+    ordered = sorted(range(count), key=lambda index: decisions[index])
+    late = ordered[-max(1, count // 8):]
+    if decisions[ordered[-1]] - decisions[ordered[0]] <= 0.0:
+        raise ModelError("every cell decides at once, so the law has nothing to fit")
+    params = [sorted(settles)[count // 2],
+              sorted(settles[index] - decisions[index] for index in late)[len(late) // 2], math.log(0.2)]
+
+    def residuals(trial):
+        width = math.exp(trial[2])
+        rows = []
+        for decision, settle in zip(decisions, settles):
+            own = decision + trial[1]
+            share = 1.0 / (1.0 + math.exp(-max(-700.0, min(700.0, (own - trial[0]) / width))))
+            model = settle_time(decision, trial[0], trial[1], width)
+            rows.append((settle - model, (1 - share, share, model - (1 - share) * trial[0] - share * own)))
+        return rows
+
+    damping = 1e-3
+    rows = residuals(params)
+    error = sum(row[0] ** 2 for row in rows)
+    for _ in range(FINISH_ITERATIONS):
+        normal = [[sum(row[1][i] * row[1][j] for row in rows) for j in range(3)] for i in range(3)]
+        gradient = [sum(row[0] * row[1][i] for row in rows) for i in range(3)]
+        for i in range(3):
+            normal[i][i] *= 1 + damping
+        step = _solve3(normal, gradient)
+        trial = [value + change for value, change in zip(params, step)] if step else None
+        found = residuals(trial) if trial else None
+        trial_error = sum(row[0] ** 2 for row in found) if found else math.inf
+        if trial_error < error:
+            done = error - trial_error <= 1e-12 * max(error, 1e-30)
+            params, rows, error, damping = trial, found, trial_error, damping / 10
+            if done:
+                break
+        else:
+            damping *= 10
+            if damping > 1e12:
+                break
+    if not all(math.isfinite(value) for value in params):
+        raise ModelError(f"the finish law's fit ran off to {params}")
+    return params[0], params[1], math.exp(params[2])
+
+
+def _solve3(matrix, vector):
+    """Gaussian elimination with pivoting on a 3 x 3 system; None when it is singular."""
+    rows = [list(row) + [value] for row, value in zip(matrix, vector)]
+    for column in range(3):
+        pivot = max(range(column, 3), key=lambda row: abs(rows[row][column]))
+        if abs(rows[pivot][column]) < 1e-300:
+            return None
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for row in range(column + 1, 3):
+            factor = rows[row][column] / rows[column][column]
+            rows[row] = [a - factor * b for a, b in zip(rows[row], rows[column])]
+    solution = [0.0] * 3
+    for row in range(2, -1, -1):
+        solution[row] = (rows[row][3] - sum(rows[row][k] * solution[k] for k in range(row + 1, 3))) / rows[row][row]
+    return solution
+
+
 def decision_floor(start, tau, decisions, sizes, count=4):
     """Imbalance floor in amperes at which the law reaches the mean decision of the `count` most
     balanced cells.
