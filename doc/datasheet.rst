@@ -179,27 +179,68 @@ Generation time and the timed model
 .. image:: img/generation.png
 
 Generation time runs from BCSW (the header's gate) falling through VDD/2 to the last entry of any of
-the row's 32 nodes into the 10% band of the rail that it settles at. Most cells settle as soon as
-VBC nears the supply. At the slow corner a cell with almost no mismatch regenerates slowly, and its
-crowbar current holds VBC down for the whole row, so the time depends on the row's luckiest cell.
-Rows of the extracted core at ss, 1.62 V and -40 C took 5.2 to 7.1 ns over seeds 1 to 8.
+the row's 32 nodes into the 10% band of the rail that it settles at. A cell has decided when its low
+node enters the band of ground, and its high node then follows VBC. After the release VBC rises to
+about 1.3 V within 1.5 ns at ss, and then only slowly, because every cell that is still deciding
+draws current from it and every flip pulls it down again. A row whose cells all decide early
+therefore settles only once VBC has recovered, and a row with a nearly balanced cell settles a
+little after that cell flips. Row 5 of the extracted core at ss, 1.62 V and -40 C took 4.6 to 8.2 ns
+over seeds 1 to 48.
 
-The timed model builds the generation time from three parts, each measured by block decks at the
-run's corner and seed (``benches/model.py``):
+The timed model gives each row its own generation time from the imbalance of its most balanced cell
+(``generation_ns`` in ``model/wadi_macro.sv``):
 
 .. math::
 
-   t_{gen} = R_{hdr} C_{row} \ln\frac{V_{DD} - V_{start}}{0.1\,V_{DD}} + t_{follow}
-             + \tau_{regen} \left(\ln\!\left(16\sqrt{2/\pi}\right) + \gamma - \ln\frac{1}{0.6745}\right)
+   t_{dec} = t_1 + \tau \ln\frac{1\,\mathrm{nA}}{I_r}, \qquad t_{cell} = t_{dec} + t_{finish}
 
-The first term is the header charging the row's VBC from where the discharge left it, with the
-header's resistance from the header alone charging the row's capacitance, and the row's capacitance
-from the charge that the header gives eight rows of 16 extracted cells in their release.
-The second is how far an ordinary cell trails that, and the third is the regeneration tail: a cell
-with mismatch z (in sigmas) settles tau ln(1/|z|) after one with none, tau is fitted to the slowest
-sixteenth of 128 cells, and the bracket is the mean over rows of ln(1/|z|) for the slowest of 16
-cells against the median one. The model is therefore the mean row, and a row with an unusually
-balanced cell is slower than the model says.
+   t_{gen} = \max(t_{settle}, t_{cell})
+             + t_{recover} \ln\left(1 + e^{-\left|t_{cell} - t_{settle}\right| / t_{recover}}\right)
+
+The high node misses the band by VBC's own charging tail and by the dip that the last flip left, and
+both decay over about t_recover. Where the two times meet, the row therefore takes t_recover ln 2
+longer than either of them. Every figure is measured at the run's corner and seed by
+``benches/model.py``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Meaning
+     - Where it comes from
+   * - I_r
+     - smallest imbalance among row r's 16 cells, sqrt((I_load + w I_access)^2 + I_floor^2)
+     - DC analysis of the extracted core deck, with sources added only. I_load is Q's load current
+       less QB's with both nodes held at 0 V, WL low and VBC at 0.75 VDD. I_access is the same
+       difference with both nodes at 50 mV, WL at VDD and VBC at 0 V.
+   * - t_1, tau, w
+     - decision law (when a cell of imbalance I decides, from the release) and the weight of the
+       access term
+     - least squares over the 128 cells of the row deck (eight rows of 16 extracted cells, each row
+       with its header, grounding pairs and the core's wire loads), whose imbalances come from the
+       same two DC runs on a copy of that deck
+   * - I_floor
+     - imbalance at which the law reaches the mean decision of the row deck's four most balanced
+       cells, standing for what the two DC terms leave out
+     - row deck
+   * - t_settle, t_finish, t_recover
+     - when a cell that decided early is in the band, how long a late cell's high node takes after
+       its decision, and how fast both shortfalls decay
+     - least squares of the same soft maximum against the settling times of the row deck's 128
+       cells
+
+At ss, 1.62 V, -40 C and seed 1 the figures are t_1 = 9.55 ns, tau = 1.03 ns, w = -0.045,
+I_floor = 22.1 nA, t_settle = 4.52 ns, t_finish = 0.39 ns and t_recover = 0.49 ns. Row 5's weakest
+cell gives I_r = 23.0 nA, so t_dec = 6.33 ns and t_gen = 6.73 ns, against 6.90 ns on the extracted
+core (``signoff sim signoff/wadi.toml model --corner ss --samples 48``, folder ``build/h3/model_ss48``, model against the extracted core). Without
+mismatch, as in the sequencer's bench, every cell decides and settles at once: tau and t_recover
+are 0, t_1 is the median decision, and every row takes the median cell's settling time.
+
+Row model_tgen compares the model with row 5 of the extracted core at the same corner and seed. On
+ss seeds 17 to 48, which nothing in the model was fitted on, 28 of 32 rows were within 15%. The four
+others held a cell within about 15 nA of balance by the DC terms, and the model was 15.1 to 24.4%
+faster than the core on them (they stand in ``signoff/pending``). At ff and fs on seeds 1 to 16 the
+model was within 4.0% and 6.7% of the extracted core (folder ``build/h3/model_fffs16``).
 
 Read margin
 ~~~~~~~~~~~
@@ -439,7 +480,8 @@ Limitations
 - Regenerating a row destroys its data.
 - The bits are taken before any trim or error correction.
 - The ageing figures rest on a swept threshold shift, not on a measured NBTI figure of the kit.
-- The model's generation time follows each row's weakest cell, floored for cells within a few nA of balance.
+- The model's generation time follows each row's weakest cell, floored for cells within a few tens of nA
+  of balance, and misses 15% on rows that hold a cell that close to balance (4 of 32 check seeds at ss).
 - The dummy ring is not drawn.
 - The identity's length and failure rate are not measured yet, and at the estimates that size the
   code no code gives 64 bits at 1e-6 a die.

@@ -379,6 +379,163 @@ the transistors at every seed. Rows whose weakest cell lies within a few tens of
 land anywhere from 5.8 to 7.6 ns, which the two DC terms cannot resolve, and each row's VBC adds
 about 0.2 ns either way.
 
+Model's generation time on seeds it was never fitted on
+-------------------------------------------------------
+
+The floor's count of four cells had been chosen on seeds 1 to 16 at ss, and CI runs seeds 1 and 2,
+so the recorded table was no check of the model. The previous model bench was first run at ss on
+seeds 1 to 48 (``signoff sim signoff/wadi.toml model --corner ss --samples 48 -j 3``, model against
+the extracted core, outside CI). Seeds 1 to 16 repeated the recorded table. Of seeds 17 to 48, four
+missed 15% (seed 28 by 23.3%, 41 by 16.9%, 42 by 17.4% and 45 by 15.9%), all with the model faster
+than the core, and seeds 20, 23 and 33 were 10 to 14% slow, the kind of row reported before. The
+run folders keep each deck's waveforms, and the waveforms of the row deck and of the core showed two
+causes.
+
+VBC's own rise. The model took VBC as an RC charge through the header's resistance into the row's
+charge capacitance plus an ordinary cell's lag, 3.4 to 3.9 ns at ss. In the row deck VBC reaches
+about 1.3 V within 1.5 ns and then creeps, held down by the cells still deciding and pulled down 30
+to 50 mV by every late flip, so early cells settle only at 4.2 to 4.6 ns. The charge term was never
+the later one. The finish also depends on when a cell decides: over seeds 1 to 16 a cell that
+decides near 4 ns settles 0.77 ns later, and one that decides after 6 ns 0.36 to 0.40 ns later,
+against the fixed 0.41 to 0.71 ns of the slowest eighth. Rows whose weakest cell lay above about
+150 nA therefore came out 9 to 17% fast (seeds 10, 17, 21, 24, 37, 40 and 41). The model now takes
+the soft maximum of the row's own settling time and the cell's decision plus its finish, with the
+overlap of the two decaying shortfalls, and fits its three figures (t_settle, t_finish, t_recover)
+to the settling times of the row deck's 128 cells at the run's corner and seed. Given the core's own
+slowest decision, this law reproduces the core's row time within 2.5% on seeds 1 to 16, where the
+fixed finish was within 5.0%. The header part of the block deck and the figures r_header_ohm,
+c_row_f, v_start_v, t_follow_ns and vdd_v left the model. Removing that part changed the mismatch
+draw of every later device in the block deck, so t_decoder at ss seed 1 went from 0.486 to 0.513 ns
+and t_write from 0.151 to 0.131 ns.
+
+Cells near balance. In the core, seed 20's cell 0 (load term 108.6 nA, access term -91 nA, 17.6 nA
+together) and seed 33's cell 15 (-105 against 101 nA, 4.2 nA) split in the load's direction from 0.5
+ns on, grew like cells of 70 to 100 nA and decided at 5.15 and 5.36 ns, where the law gave 6.1 and
+6.3 ns. Seed 28's cell 6 (68.7 against -64 nA, 4.5 nA) stayed within 2 mV of balance for 2 ns and
+decided at 7.81 ns, later than the floor allows. The access current stands for the split that the
+wordline's fall leaves on the floating nodes, and it predicts the split read at the release in the
+row deck with 760 to 890 uV rms of error against about 2.4 mV rms of split (seeds 1 to 4). The
+fitted weight spread from -0.025 to -0.060 over seeds 1 to 16, while the ratio of the two terms read
+from the row deck's splits 1 ns into the race spread only from -0.046 to -0.059 and did not follow
+it (correlation -0.04). In a cell whose two terms cancel, either error is the whole answer. On seeds
+1 to 16 only, four changes were tried: a third DC term (the loads with VBC held where the discharge leaves it, which
+halves the error of the split at release to 390 to 430 uV), the access weight from the early splits,
+the load term at 0.58 to 0.72 VDD, and the tie current at 0.75 to 1.0 VDD. Removing the coupling
+capacitance between neighbouring cells of row 5 moved those cells' decisions by at most 0.15 ns, so
+it is not the cause. With the new finish law none of the alternatives lowered the worst error over
+seeds 1 to 16 (10.0% with the third term against 10.5% without it, in the same offline fit), so none
+was taken, and the floor keeps its four cells. The waveforms of seeds 20, 28, 33 and 42 were read to
+find these causes. Nothing was fitted or chosen on them or on any other seed above 16.
+
+The recorded runs on the final code, model against the extracted core, outside CI:
+``signoff sim signoff/wadi.toml model --corner ss --samples 48 -j 3`` (folder ``build/h3/model_ss48``),
+``signoff sim signoff/wadi.toml model --corner ff,fs --samples 16 -j 3`` (``build/h3/model_fffs16``)
+and ``signoff sim signoff/wadi.toml model --corner tt,ss,ff,sf,fs --samples 2 -j 3``
+(``build/h3/model_ci``). The previous model's figures come from the first run above
+(``build/h3/base_ss48``). Seeds 1 to 16 are the fitting seeds and 17 to 48 the check. A positive
+error is a model slower than the core.
+
+.. csv-table::
+   :header: "Seed", "Model (ns)", "Core (ns)", "Error (%)", "Previous model (ns)", "Previous error (%)"
+
+   1, 6.72, 6.90, -2.6, 6.80, -1.5
+   2, 5.34, 5.62, -4.8, 5.30, -5.6
+   3, 6.26, 6.69, -6.5, 6.38, -4.7
+   4, 6.19, 5.60, +10.4, 6.25, +11.6
+   5, 6.43, 7.15, -10.1, 6.47, -9.5
+   6, 4.95, 5.15, -4.0, 4.86, -5.7
+   7, 6.66, 6.19, +7.6, 6.79, +9.7
+   8, 5.24, 5.24, +0.1, 5.24, +0.1
+   9, 5.08, 5.20, -2.4, 5.00, -4.0
+   10, 4.73, 5.19, -8.8, 4.47, -13.8
+   11, 5.28, 5.22, +1.2, 5.20, -0.4
+   12, 5.98, 6.18, -3.3, 6.03, -2.4
+   13, 5.89, 5.68, +3.9, 5.99, +5.5
+   14, 5.43, 5.41, +0.4, 5.69, +5.3
+   15, 6.45, 6.60, -2.2, 6.48, -1.7
+   16, 5.33, 5.45, -2.2, 5.33, -2.1
+   17, 4.59, 4.88, -6.0, 4.35, -10.8
+   18, 5.66, 5.58, +1.5, 5.76, +3.4
+   19, 5.54, 5.44, +1.8, 5.63, +3.5
+   20, 6.53, 5.84, +11.8, 6.59, +12.8
+   21, 4.99, 5.47, -8.7, 4.96, -9.3
+   22, 6.00, 6.99, -14.2, 6.07, -13.2
+   23, 5.94, 5.45, +9.0, 6.01, +10.3
+   24, 4.77, 5.12, -6.8, 4.59, -10.4
+   25, 5.47, 5.56, -1.6, 5.66, +1.8
+   26, 5.34, 5.62, -5.0, 5.36, -4.6
+   27, 4.97, 5.23, -5.0, 4.85, -7.3
+   28, 6.17, 8.17, -24.4, 6.27, -23.3
+   29, 5.38, 5.99, -10.2, 5.43, -9.3
+   30, 5.79, 6.37, -9.1, 5.80, -8.9
+   31, 5.69, 6.32, -10.0, 5.78, -8.6
+   32, 5.67, 6.56, -13.4, 5.89, -10.2
+   33, 6.64, 5.88, +13.0, 6.68, +13.7
+   34, 5.65, 5.71, -1.0, 5.66, -0.8
+   35, 5.87, 6.39, -8.2, 6.15, -3.8
+   36, 6.09, 7.24, -15.9, 6.24, -13.8
+   37, 4.50, 4.78, -6.0, 4.16, -13.1
+   38, 5.41, 5.24, +3.1, 5.38, +2.6
+   39, 5.02, 5.43, -7.6, 4.96, -8.6
+   40, 4.54, 4.62, -1.5, 4.13, -10.6
+   41, 4.59, 4.75, -3.3, 3.94, -16.9
+   42, 6.33, 7.73, -18.2, 6.39, -17.4
+   43, 5.27, 5.48, -3.9, 5.22, -4.8
+   44, 5.98, 5.82, +2.9, 6.05, +4.0
+   45, 6.40, 7.54, -15.1, 6.34, -15.9
+   46, 5.52, 5.62, -1.8, 5.51, -1.9
+   47, 5.82, 6.36, -8.5, 5.97, -6.1
+   48, 5.09, 5.43, -6.2, 5.13, -5.6
+
+On the check seeds 28 of 32 rows met 15%, 9 passed 10% (14 before) and the rms error was 9.7%
+(10.4% before). Seeds 28 (24.4%), 36 (15.9%), 42 (18.2%) and 45 (15.1%) miss, with the model faster
+than the core. Each row holds a cell within 15 nA of balance by the DC terms (4.5, 9.7, 12.9 and
+15.0 nA) that took 6.9 to 7.8 ns in the core, past the floor. The mean error is -5.3% over seeds 17
+to 48 against -1.5% over seeds 1 to 16. The fingerprint file's rows and the model's rows agreed with
+the transistors at every seed (model_fingerprint_file and model_fingerprint_rows 0).
+
+.. csv-table::
+   :header: "Seed", "ff model (ns)", "ff core (ns)", "ff error (%)", "fs model (ns)", "fs core (ns)", "fs error (%)"
+
+   1, 2.31, 2.32, -0.3, 2.44, 2.48, -1.7
+   2, 2.33, 2.28, +2.3, 2.50, 2.39, +4.4
+   3, 2.27, 2.24, +1.6, 2.37, 2.35, +1.1
+   4, 2.26, 2.24, +1.2, 2.38, 2.33, +2.1
+   5, 2.29, 2.30, -0.1, 2.42, 2.43, -0.5
+   6, 2.28, 2.27, +0.2, 2.39, 2.38, +0.2
+   7, 2.29, 2.20, +4.0, 2.44, 2.29, +6.7
+   8, 2.28, 2.21, +3.1, 2.38, 2.28, +4.2
+   9, 2.29, 2.23, +2.7, 2.42, 2.30, +4.8
+   10, 2.28, 2.26, +0.7, 2.43, 2.39, +1.6
+   11, 2.29, 2.24, +2.2, 2.47, 2.36, +4.4
+   12, 2.28, 2.24, +2.0, 2.39, 2.33, +2.5
+   13, 2.29, 2.27, +0.6, 2.40, 2.38, +0.7
+   14, 2.27, 2.23, +1.8, 2.38, 2.33, +1.9
+   15, 2.37, 2.31, +2.3, 2.50, 2.50, +0.1
+   16, 2.28, 2.23, +2.1, 2.40, 2.39, +0.7
+
+.. csv-table::
+   :header: "Corner", "Seed", "Model (ns)", "Core (ns)", "Error (%)"
+
+   tt, 1, 3.09, 3.16, -1.9
+   tt, 2, 3.18, 3.09, +2.9
+   ss, 1, 6.72, 6.90, -2.6
+   ss, 2, 5.34, 5.62, -4.8
+   ff, 1, 2.31, 2.32, -0.3
+   ff, 2, 2.33, 2.28, +2.3
+   sf, 1, 4.10, 4.24, -3.1
+   sf, 2, 4.35, 4.37, -0.5
+   fs, 1, 2.44, 2.48, -1.7
+   fs, 2, 2.50, 2.39, +4.4
+
+The specification's 15% therefore holds on CI's seeds at every corner and at ff and fs on seeds 1 to
+16, but not on four of the 32 check seeds at ss. Two recorded runs miss it there, the previous model
+(``build/h3/base_ss48``) and this one (``build/h3/model_ss48``), and the offline trials above were
+not recorded as whole runs, so this is not yet a row shown out of reach. The miss stands in
+``signoff/pending`` under ``model-tgen-check-seeds`` with its figures. The remaining cause is the
+resolution of the DC terms near balance, where the split at release is predicted to about a third
+of its own spread.
+
 Fingerprint files out of date after a bench change
 --------------------------------------------------
 

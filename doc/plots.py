@@ -35,7 +35,7 @@ NETLISTS = {
     "snm": "schematic",
     "model": "model against extracted core",
     "noise": "extracted cell, latch estimate from .noise",
-    "noisy": "extracted cell and loads, with channel noise",
+    "noisy": "extracted cell and loads, with channel noise, flicker offsets and the kT/C sample",
     "ageing": "extracted cell and loads, gate sources added",
     "identity": "Python alone, statistical die",
     "seq": "RTL and model (Icarus)",
