@@ -5,7 +5,9 @@ The plan was reviewed before any design work by reviewers who had only the speci
 the locked limits and the tool notes. They worked by reading and hand arithmetic. Each row below is a
 failing case they showed, what the plan does about it now, and the test or run that covers it. A
 second reading of the plan added the next two rows. A review of the landed macro and of the second
-phase's plan, by reading and hand arithmetic, added the last thirteen.
+phase's plan, by reading and hand arithmetic, added the next thirteen. A review of the noise,
+lifetime, model and identity work, by reading, three small ``.noise`` runs and runs of the model and
+noisy benches on seeds that CI does not run, added the last thirteen.
 
 .. list-table::
    :header-rows: 1
@@ -117,8 +119,9 @@ phase's plan, by reading and hand arithmetic, added the last thirteen.
        analysis of a copy of the very core deck and seed, with sources added only, and applies a
        decision law fitted on the row deck's 128 cells. The header's charge and an ordinary cell's
        lag are measured apart, each in its own deck.
-     - The model bench (row model_tgen); the run on seeds 1 to 16 at ss recorded in the design
-       notes, 0.1 to 13.8%.
+     - The model bench (row model_tgen). Seeds 1 to 16 at ss chose the floor and are no check of
+       it; the runs at ss on seeds 17 to 48 and at ff and fs on seeds 1 to 16, none of them fitted
+       on, are recorded in the design notes (see the row on tuning seeds below).
    * - The model's fingerprint file was hardly checked: one cell a run, and model_row_errors compared
        the model with the very file it loads.
      - serious
@@ -198,3 +201,92 @@ phase's plan, by reading and hand arithmetic, added the last thirteen.
      - The write-back stores the inverse of the enrolled, decoded bits.
      - ``make ageing`` ages each cell by the bit it was enrolled with; the datasheet's lifetime
        section.
+   * - The identity could be read through ordinary reads: the write-back leaves the inverse of the
+       enrolled bits in the array and a regeneration the raw response, so 16 reads give every used
+       bit, and the mask is public.
+     - serious
+     - A ``lock`` input on the sequencer, sampled with ``start`` only: a start under lock is refused
+       and moves no pin. The secure logic holds it low for a session alone.
+     - The sequencer's bench (row logic_bench): each of the four operations started under lock gives
+       no ``valid``, moves no pin and changes no cell; the datasheet's storage policy.
+   * - The helper data was not bound to its check: a mask rotated by one cell decoded the committed
+       die with 18 corrections (t) against 7, a tampered helper resealed with a new CRC parsed, and
+       the two refusals told which of them happened.
+     - serious
+     - The check is taken over the identity and every public line of the helper data, and a decoder
+       failure and a failed check give one refusal.
+     - ``tests/test_identity.py``: the rotated mask refused again, a flipped parity bit and a rotated
+       mask in resealed files refused, one refusal for both failures.
+   * - The code was sized at the point value of the mask rate (82 of 2,048, 4.0%, bound 4.8%), and
+       enrollment accepted more regenerations than the rate was taken at.
+     - serious
+     - Both rates at their upper bounds; exactly 15 regenerations in ``wadi.identity.enroll`` and in
+       ENROLL_COUNT; BCH alone, repetition under BCH and a two-supply mask compared.
+     - ``tests/test_identity.py`` (bounds, the nearest code, the largest error worked by hand); the
+       comparison in the design notes; ``helper-data`` in ``signoff/pending`` (no code gives 64
+       bits at 1e-6 at the bounds).
+   * - The enrollment bench could not catch a wrong vote threshold: every case gave each column 0, 1,
+       14 or 15 ones.
+     - serious
+     - Cases with 7 and with 8 of the 15 reads of two columns in error (the majority holds, then
+       flips, and the mask bits set).
+     - Row logic_bench and the ``[[fault]]`` sequencer_vote_threshold
+       (``tests/faults/seq_vote_threshold.patch``, ``>`` for ``>=``), which it fails twice.
+   * - The noisy bench left out the kT/C sample that the wordline's fall freezes on each storage node
+       (about 1.1 mV on the split), and its test forbade it.
+     - serious
+     - One seeded charge sample of sqrt(kT C) on each storage node after the wordline is off, scaled
+       with the noise amplitude, with C taken at 0 V.
+     - ``tests/test_noisy.py`` (zero amplitude, the release shift with the sample off, 90 short runs
+       against sqrt(2kT/C)); ``make noise-hd`` and ``make flip-prob`` run again whole (design
+       notes).
+   * - model_tgen was checked on the seeds that tuned its floor: a draw of other seeds at ss reached
+       15.1%.
+     - serious
+     - The row time is now the soft maximum of VBC's recovery and the weakest cell's settling, fitted
+       per run, which removed the shortfall of rows without a balanced cell. Rows with a cell within
+       15 nA of balance still miss.
+     - Recorded runs at ss on seeds 17 to 48 and at ff and fs on seeds 1 to 16 (design notes); four
+       ss seeds over 15% stand in ``signoff/pending`` (``model-tgen-check-seeds``).
+   * - The datasheet gave the replaced mean-row model.
+     - minor
+     - The per-row law that ``model/wadi_macro.sv`` computes, with each term's source.
+     - The datasheet, read at the next review.
+   * - The datasheet's latch estimate was written sigma^2 = S tau/(4 C^2) against the code's
+       S tau/C^2, and named the trip-point offset.
+     - minor
+     - Formula and the tie-current offset corrected.
+     - The datasheet, read at the next review.
+   * - The lock left the last results readable: ``rdata`` and ``mask`` held the last raw row or
+       enrolled majority for as long as lock was high.
+     - serious
+     - ``rdata`` and ``mask`` are cleared from the first edge that samples lock high and read zero
+       while it stays high.
+     - The sequencer's bench: both read zero after an enrollment and after a regeneration followed by
+       lock.
+   * - A lock that aborted an operation would drop WL, HDROFF and BLGND on one edge and leave
+       regenerated rows without their write-back.
+     - serious
+     - Lock is sampled with ``start`` only, and an accepted operation runs to its end.
+     - The sequencer's bench: lock rising in the middle of an enrollment, of a write-back write and
+       on the edge of a start.
+   * - Flicker noise was thought several times the thermal share at ss and is frozen over an
+       enrollment, so the mask cannot catch it.
+     - serious
+     - The share is measured at each corner from ``.noise`` and the latch's tau: 2.9 to 7.1%, below a
+       quarter everywhere (the expected ss figure took tt's flicker corner). The noisy bench adds a
+       seeded gate offset a latch device at every corner all the same.
+     - The noise bench's ``flicker_share`` (table in the design notes); ``make noise-hd`` with the
+       offsets.
+   * - A 16-bit check can be searched by whoever can rewrite the helper file (65,536 tries in about
+       0.16 s of macro time).
+     - serious
+     - Integration requirements: the helper data in storage that cannot be rewritten, and a count of
+       refused reconstructions, kept across power-up, that stops the controller.
+     - The datasheet's helper data section.
+   * - The kT/C sample would break the noisy bench's standing checks: the release-shift bound, the
+       noiseless bit at zero amplitude, and a 3-run spread test that cannot judge it.
+     - serious
+     - The release-shift check runs with the sample off, the sample scales with the amplitude, and
+       its own check takes 90 short runs that stop at the release.
+     - ``tests/test_noisy.py``.
