@@ -57,7 +57,10 @@ The sequencer `rtl/wadi_seq.sv` runs at 100 MHz. A regeneration takes 13 cycles:
 
 A write is a precharge cycle and a WEN and WLEN cycle. A read is a precharge cycle, a WLEN cycle and
 a SAEN cycle. The sequencer takes a new start in the last cycle of an operation, so operations follow
-each other with no idle cycle, and 16 writes and 16 reads take 80 cycles.
+each other with no idle cycle, and 16 writes and 16 reads take 80 cycles. Its `lock` input, driven
+by the chip's secure logic, refuses every start while it is high and clears `rdata` and `mask`, so
+that rows holding an identity cannot be read outside an identity session (see the datasheet's
+storage policy).
 
 ## Results
 
@@ -69,7 +72,7 @@ operation and the areas. In short, from the `.ci/run` on a clean clone of commit
 | --- | --- | --- | --- |
 | Whole macro regenerates row 5 and reads it: bits unlike the settled cells, other rows disturbed (2 seeds) | 0 | 0 at every corner | extracted core, schematic periphery |
 | Within-class fractional HD, 256 seeds, supply and temperature | at most 12% (stretch 6%) | 3.1% (fs) | extracted cell and loads |
-| Within-class HD with device noise, 32 seeds, tt and ss (own row; 256 seeds at every corner in the datasheet) | at most 12% (target 6%) | 1.6% (ss) | extracted cell and loads, with channel noise |
+| Within-class HD with device noise, 32 seeds, tt and ss (own row; 256 seeds at every corner in the datasheet) | at most 12% (target 6%) | 1.6% (ss) | extracted cell and loads, with channel noise, flicker offsets and the kT/C sample |
 | Part of the HD that device noise adds, latch estimate from `.noise` | at most 12% (own row) | 5.2% (ff) | extracted cell |
 | Fraction of ones, 256 seeds | 0.40 to 0.60 | 0.461 (tt) to 0.484 (ss) | extracted cell and loads |
 | Generation time at ss, 1.62 V (2 seeds) | at most 40 ns | 6.9 ns (-40 C), 4.6 ns (85 C) | extracted core |
@@ -95,8 +98,8 @@ is taken on the schematic half-cell, as the specification asks. Mismatch rows us
 models with fixed seeds 1 to N, the same at every corner. ngspice's devices are silent in transient,
 so the locked Hamming distance rows cover supply and temperature only, and each corner's bits are
 compared with the same process at 1.8 V and 27 C (so at tt the distance is 0 by construction). The
-noisy fingerprint bench adds seeded channel noise to the seeded cell in its own copy of the
-extracted netlist (row hd_within_noise), and the latch estimate from `.noise` stands beside it (row
+noisy fingerprint bench adds seeded channel noise, flicker offsets and a kT/C sample to the seeded
+cell in its own copy of the extracted netlist (row hd_within_noise), and the latch estimate from `.noise` stands beside it (row
 noise_hd_estimate). The ageing estimate, the helper data and the sequencer's enrollment mode are
 described in the datasheet.
 
@@ -112,8 +115,8 @@ corner named, on the extracted core):
 | snm | 200 cells in one DC sweep (tt) | 12 s |
 | symmetry | the cell's Q and QB capacitance, two small-signal runs | 1 s |
 | model | block decks and DC imbalance runs for the model's figures, one row of the fingerprint file as 16 fingerprint cells, the model in Icarus, the core's generation time (ss) | 1.7 min |
-| noise | the tie currents of 256 extracted cells in one operating point, the tie's `.noise` at the metastable point (tt) | 11 s |
-| noisy | the fingerprint row with channel noise on the seeded cell: sizing, one noiseless and three noisy regenerations (tt) | 8 s |
+| noise | the tie currents of 256 extracted cells in one operating point, the tie's `.noise` at the metastable point and its sweep for flicker (tt) | 12 s |
+| noisy | the fingerprint row with noise on the seeded cell: sizing, one noiseless and three noisy regenerations (tt) | 8 s |
 | ageing | the fingerprint row, then the seeded cell's critical load shift by ten halvings (tt) | 12 s |
 | identity | enrollment and reconstruction of the committed statistical die, Python alone | 13 s |
 | seq | block decks for the model's figures at tt, the sequencer's testbench and reset test in Icarus | 50 s |
@@ -125,8 +128,10 @@ run of commit 1172656 on this machine took 19.2 minutes (136 CPU-minutes). The p
 come from earlier machines except those of the noise, noisy, ageing and identity benches, and run
 times differ by about a third between machines. Both configurations ended SIGNOFF PASS.
 `signoff/pending` holds the parts not built yet (the dummy ring, the drawn periphery's
-configurations, the measured identity figures and the model's enrollment support) and the helper
-data's sizing at the plan's figures. The areas are in the datasheet: the cell is 14.1 um2 on its
+configurations, the measured identity figures and the model's enrollment support), the helper
+data's sizing (at the bounds of the figures it is sized at, no code gives 64 bits at 1e-6 a die),
+the model's generation time on four ss seeds that CI does not run (15.1 to 24.4% against 15%), and
+the fingerprint bench's time step near balance. The areas are in the datasheet: the cell is 14.1 um2 on its
 pitch and the core 4,068 um2.
 
 ## Use
