@@ -9,8 +9,9 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from wadi.batch import printed, run_deck  # noqa: E402
 from wadi.noise import (flicker_corner, flicker_share, flicker_share_1f, flip_fraction, flip_probability,  # noqa: E402
-                        latch_noise, sweep_columns, tie_admittance)
+                        latch_noise, tie_admittance)
 from wadi.noisy import transistors  # noqa: E402
+from wadi.waves import column, read_wrdata  # noqa: E402
 
 CELLS = 256
 NOISE_CELLS = 16
@@ -49,7 +50,8 @@ def latch_deck(header, netlist, cells, noise_cells, devices=()):
             flicker = " + ".join(f"onoise.m.x{cell}.{instance}.m{model.lower()}.1overf^2"
                                  for instance, *_, model in devices)
             lines += [f"noise v(sense{cell}) Vtie{cell} {SWEEP} 1", "setplot previous",
-                      f"let flicker{cell} = {flicker}", f"wrdata flicker{cell}.txt flicker{cell}"]
+                      f"let flicker{cell} = {flicker}", "set wr_singlescale", "set wr_vecnames",
+                      f"wrdata flicker{cell}.txt flicker{cell}"]
     lines += ['echo "latch_done"', "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -82,8 +84,8 @@ def main():
     # Flicker against the thermal density of each noise cell, pooled over the cells' thermal variances
     corners, shares, estimates = [], [], []
     for cell, ((conductance, capacitance), density) in enumerate(zip(noisy_cells, densities)):
-        with open(os.path.join(folder, f"flicker{cell}.txt")) as handle:
-            frequencies, (flicker,) = sweep_columns(handle.read(), 1)
+        sweep = read_wrdata(os.path.join(folder, f"flicker{cell}.txt"))
+        frequencies, flicker = column(sweep, "frequency"), column(sweep, f"flicker{cell}")
         tau = capacitance / conductance
         corners.append(flicker_corner(frequencies, flicker, density))
         shares.append(flicker_share(frequencies, flicker, density, tau))

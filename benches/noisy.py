@@ -14,9 +14,10 @@ sys.path.insert(0, HERE)
 from fingerprint import BODY, COLUMN, deck, measures, wire_loads  # noqa: E402
 from wadi.batch import printed, run_deck  # noqa: E402
 from wadi.netlist import spice_number  # noqa: E402
-from wadi.noise import flicker_share, gate_offset_sigma, sweep_columns, tie_admittance, tie_capacitance  # noqa: E402
+from wadi.noise import flicker_share, gate_offset_sigma, tie_admittance, tie_capacitance  # noqa: E402
 from wadi.noisy import BOLTZMANN, channel_amplitude, gamma, noisy_copy, sampled_charge, transistors  # noqa: E402
 from wadi.stats import bit_of  # noqa: E402
+from wadi.waves import column, read_wrdata  # noqa: E402
 
 CELL = "wadi_cell"
 NOISY_CELL = "wadi_cell_noisy"
@@ -131,6 +132,11 @@ def sizing_body(body):
     return "\n".join(kept) + "\n"
 
 
+def device_name(instance, model):
+    """ngspice's name of a kit device of the seeded cell, as its .noise vectors carry it."""
+    return f"m.{SEEDED}.{instance}.m{model.lower()}"
+
+
 def latch_devices(devices):
     """The devices gated by a storage node; the access devices, gated by the wordline, are off."""
     return [device for device in devices if device[2].lower() in ("q", "qb")]
@@ -138,7 +144,7 @@ def latch_devices(devices):
 
 def sizing_deck(header, netlist, loads, body_path, devices):
     params = " ".join(f"{name}={farads:.4e}" for name, farads in loads.items())
-    names = {instance: f"m.{SEEDED}.{instance}.m{model.lower()}" for instance, *_, model in devices}
+    names = {instance: device_name(instance, model) for instance, *_, model in devices}
     latch = {device[0] for device in latch_devices(devices)}
 
     def analysis(tag):
@@ -157,7 +163,8 @@ def sizing_deck(header, netlist, loads, body_path, devices):
         # The sweep leaves its integrated noise current, and the spectra sit in the plot before it
         vectors = " ".join(f"onoise.{name}.1overf onoise.{name}.id" for instance, name in names.items()
                            if instance in latch)
-        lines += [f"noise v(tie_sense) Iq {SWEEP} 1", "setplot previous", f"wrdata flicker_{tag}.txt {vectors}"]
+        lines += [f"noise v(tie_sense) Iq {SWEEP} 1", "setplot previous", "set wr_singlescale", "set wr_vecnames",
+                  f"wrdata flicker_{tag}.txt {vectors}"]
         # The storage node's capacitance as the wordline's fall leaves it: nodes, VBC and wordline at 0 V.
         # At the metastable point the pull-downs' inverted channels add about 1.5 fF that the
         # frozen node does not have.
@@ -198,13 +205,15 @@ def sources(log, devices, kelvin, flicker_path):
     band, and the flicker's share of the variance at the decision against the thermal one."""
     gains = {"q": printed(log, "gain_q"), "qb": printed(log, "gain_qb")}
     latch = latch_devices(devices)
-    with open(flicker_path) as handle:
-        frequencies, columns = sweep_columns(handle.read(), 2 * len(latch))
+    sweep = read_wrdata(flicker_path)
+    frequencies = column(sweep, "frequency")
     conductance, capacitance = tie_admittance(printed(log, "tie_g"), printed(log, "tie_b"), AC_FREQUENCY)
     tau = capacitance / conductance
     found, gammas, offsets = {}, {}, {}
     tie_flicker = [0.0] * len(frequencies)
-    for (instance, drain, _, source, _, _), flicker, thermal in zip(latch, columns[0::2], columns[1::2]):
+    for instance, drain, _, source, _, model in latch:
+        flicker = column(sweep, f"onoise.{device_name(instance, model)}.1overf")
+        thermal = column(sweep, f"onoise.{device_name(instance, model)}.id")
         side = {drain.lower(), source.lower()} & set(gains)
         if len(side) != 1:
             raise SystemExit(f"{instance} does not sit on exactly one of Q and QB")

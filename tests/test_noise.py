@@ -3,7 +3,7 @@ import math
 import pytest
 
 from wadi.noise import (FLICKER_LOW, band_integral, flicker_corner, flicker_share, flicker_share_1f, flip_fraction,
-                        flip_probability, gate_offset_sigma, latch_noise, sweep_columns, tie_admittance,
+                        flip_probability, gate_offset_sigma, latch_noise, tie_admittance,
                         tie_capacitance)
 
 # Four points a decade from 1e-9 to 1e12 Hz, the benches' flicker sweep
@@ -162,15 +162,3 @@ def test_gate_offset_carries_the_band_integral():
         gate_offset_sigma(SWEEP, drain, 0, tau)
 
 
-def test_sweep_columns_reads_wrdata_and_refuses_garbled_rows():
-    text = " 1.0e-09  4.0e-15  1.0e-09  2.0e-25 \n 1.0e-08  4.0e-16  1.0e-08  2.0e-25 \n"
-    frequencies, (flicker, thermal) = sweep_columns(text, 2)
-    assert frequencies == [1e-9, 1e-8] and flicker == [4e-15, 4e-16] and thermal == [2e-25, 2e-25]
-    with pytest.raises(ValueError):
-        sweep_columns(text, 1)
-    with pytest.raises(ValueError):
-        sweep_columns(text.replace("4.0e-16", "nan%"), 2)
-    with pytest.raises(ValueError):
-        sweep_columns(text.replace("1.0e-08  2.0e-25", "2.0e-08  2.0e-25"), 2)
-    with pytest.raises(ValueError):
-        sweep_columns(text.splitlines()[0], 2)

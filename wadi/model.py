@@ -4,6 +4,8 @@ import math
 import os
 import re
 
+import numpy
+
 from .bias import bit_of_run
 
 ROWS = COLUMNS = 16
@@ -191,8 +193,11 @@ def finish_law(decisions, settles):
         gradient = [sum(row[0] * row[1][i] for row in rows) for i in range(3)]
         for i in range(3):
             normal[i][i] *= 1 + damping
-        step = _solve3(normal, gradient)
-        trial = [value + change for value, change in zip(params, step)] if step else None
+        try:
+            step = numpy.linalg.solve(normal, gradient)
+        except numpy.linalg.LinAlgError:
+            step = None
+        trial = None if step is None else [value + float(change) for value, change in zip(params, step)]
         found = residuals(trial) if trial else None
         trial_error = sum(row[0] ** 2 for row in found) if found else math.inf
         if trial_error < error:
@@ -207,23 +212,6 @@ def finish_law(decisions, settles):
     if not all(math.isfinite(value) for value in params):
         raise ModelError(f"the finish law's fit ran off to {params}")
     return params[0], params[1], math.exp(params[2])
-
-
-def _solve3(matrix, vector):
-    """Gaussian elimination with pivoting on a 3 x 3 system; None when it is singular."""
-    rows = [list(row) + [value] for row, value in zip(matrix, vector)]
-    for column in range(3):
-        pivot = max(range(column, 3), key=lambda row: abs(rows[row][column]))
-        if abs(rows[pivot][column]) < 1e-300:
-            return None
-        rows[column], rows[pivot] = rows[pivot], rows[column]
-        for row in range(column + 1, 3):
-            factor = rows[row][column] / rows[column][column]
-            rows[row] = [a - factor * b for a, b in zip(rows[row], rows[column])]
-    solution = [0.0] * 3
-    for row in range(2, -1, -1):
-        solution[row] = (rows[row][3] - sum(rows[row][k] * solution[k] for k in range(row + 1, 3))) / rows[row][row]
-    return solution
 
 
 def decision_floor(start, tau, decisions, sizes, count=4):

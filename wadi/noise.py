@@ -23,13 +23,10 @@ def tie_admittance(real, imaginary, frequency):
     A unit voltage across the tie drives I = ((gm - go) - jwC) / 2 through it, so a cell that does
     not regenerate (no positive real part) or a capacitance that is not positive is an error.
     """
-    if frequency <= 0:
-        raise ValueError(f"frequency {frequency} must be positive")
     conductance = 2 * real
-    capacitance = -2 * imaginary / (2 * math.pi * frequency)
-    if conductance <= 0 or capacitance <= 0:
+    if conductance <= 0:
         raise ValueError(f"tie admittance {real} {imaginary}j does not regenerate")
-    return conductance, capacitance
+    return conductance, tie_capacitance(imaginary, frequency)
 
 
 def latch_noise(density, conductance, capacitance):
@@ -69,27 +66,6 @@ def flip_fraction(sigma_noise, sigma_offset, steps=4000):
         p = 0.5 * math.erfc(z * sigma_offset / sigma_noise / math.sqrt(2))
         total += 2 * p * (1 - p) * math.exp(-z * z / 2) * width
     return 2 * total / math.sqrt(2 * math.pi)
-
-
-def sweep_columns(text, count):
-    """Frequencies and COUNT columns of a noise sweep written by ngspice's wrdata, which repeats
-    the frequency before each vector."""
-    frequencies, columns = [], [[] for _ in range(count)]
-    for line in text.splitlines():
-        if not line.strip():
-            continue
-        try:
-            words = [float(word) for word in line.split()]
-        except ValueError:
-            raise ValueError(f"not a row of numbers: {line!r}") from None
-        if len(words) != 2 * count or any(word != words[0] for word in words[0::2]):
-            raise ValueError(f"expected {count} vectors on one frequency in {line!r}")
-        frequencies.append(words[0])
-        for column, value in zip(columns, words[1::2]):
-            column.append(value)
-    if len(frequencies) < 2:
-        raise ValueError("a sweep needs at least two frequencies")
-    return frequencies, columns
 
 
 def check_sweep(frequencies, densities):
