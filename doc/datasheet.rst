@@ -290,9 +290,9 @@ The sequencer
 ``rtl/wadi_seq.sv`` goes through the kit's stock OpenROAD flow on sky130hd at 100 MHz
 (``flow/flow.tcl``) and is judged at the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C)
 Liberty corners one at a time with a 5% derate. It routes with no violation on an 87 um square die,
-with 3.92 ns of setup slack and 0.47 ns of hold slack at the slow corner and 6.83 ns and 0.15 ns at
-the fast one (the parasitics are the platform's nominal extraction at both). Its own testbench runs it around the timed model
-with a fixed-seed random order of regenerations, writes and reads, a start while busy and a reset
+with 1.53 ns of setup slack and 0.46 ns of hold slack at the slow corner and 6.18 ns and 0.15 ns at
+the fast one, with the platform's nominal extraction at both (the ``.ci/run`` on a clean clone of
+commit 20fd791). Its own testbench runs it around the timed model with a fixed-seed random order of regenerations, writes and reads, a start while busy and a reset
 in the middle of a regeneration, and checks the pin protocol and every read word.
 
 An enrollment (op 3) regenerates and reads row ``addr`` 15 times back to back, which takes

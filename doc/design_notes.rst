@@ -942,3 +942,29 @@ jump of BCH(255, k) dimensions leaves room. It pays off only through the stable 
 lowers by the cells that move with supply, and which the 2,048-seed measurement of the identity
 figures has still to give. With the plan's 1.9% bound every design misses, and the entry
 ``helper-data`` of ``signoff/pending`` stands with these figures.
+
+Lock on the sequencer's start path
+----------------------------------
+
+Adding ``lock`` to the start decision let synthesis move that decision ahead of the step counter's
+decrement, so the worst setup path at the slow corner became start to ``busy``, and its slack fell
+from 3.92 ns (a read data path) to 1.53 ns (``signoff sim signoff/wadi.toml flow``, routed sequencer,
+and the same in the ``.ci/run`` of commit 20fd791). The path is met, and the RTL was left as it is.
+The first bench cases for a refused start also raised ``lock`` again in the step that had dropped
+it, so a sequencer that sampled ``lock`` one edge late still passed (a hand mutant of the RTL). Each
+refused case now leaves ``lock`` low for one sampled edge, and every start the bench issues must
+show ``busy`` at the next falling edge, so a start refused by mistake fails at once rather than
+hanging the bench.
+
+CI time with the repairs of the second phase
+--------------------------------------------
+
+The ``.ci/run`` on a clean clone of commit 20fd791 with an empty HOME took 21.8 minutes on 8 cores
+(141 CPU-minutes), with a largest resident set of 2.7 GB, and ended SIGNOFF PASS in both
+configurations (the macro's: spec 24 of 24, faults 4 of 4; the core's: DRC, LVS, extraction and its
+rows). The new planted fault adds one sequencer bench run (about 40 CPU-seconds), the kT/C sample's
+test about 2 seconds of the unit tests, and the flicker sweep about 15 CPU-seconds over the noise
+bench's CI runs. The model bench's runs are about 14% shorter without the header's block deck. The
+run of commit 2329332 took 26.3 minutes (182 CPU-minutes) on another machine of the same kind, so
+the two times are not compared further.
+

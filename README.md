@@ -66,7 +66,7 @@ storage policy).
 
 The datasheet, `doc/datasheet.rst`, gives every row of the specification at every corner with its
 limit, the netlist it comes from and the run that made it, with its plots, the energy of each
-operation and the areas. In short, from the `.ci/run` on a clean clone of commit 2329332:
+operation and the areas. In short, from the `.ci/run` on a clean clone of commit 20fd791:
 
 | Row | Limit | Worst figure | Netlist |
 | --- | --- | --- | --- |
@@ -81,12 +81,12 @@ operation and the areas. In short, from the `.ci/run` on a clean clone of commit
 | Checkerboard bits in error, all 16 rows (2 seeds) | 0 | 0 at every corner | extracted core, schematic periphery |
 | Highest unselected wordline during the checkerboard (own row) | at most 10% of VDD | 1.5% (ff) | extracted core, schematic periphery |
 | Read SNM at 1.62 V, mean minus 4 sigma, 200 cells | at least 50 mV (stretch 80 mV) | 320 mV (sf) | schematic |
-| Model's generation time against the extracted core, same corner and seed | at most 15% | 7.0% (ff) | model and extracted core |
+| Model's generation time against the extracted core, same corner and seed | at most 15% | 4.8% (ss) | model and extracted core |
 | Model's fingerprint file (one whole row a run) and rows against the transistors | 0 (own rows) | 0 at every corner | model and extracted cell |
 | Ageing bench's netlist copy at zero shift against the fingerprint bench, 8 seeds (own row) | 0 | 0 | extracted cell and loads |
 | Identity bits in error after correction, committed statistical die (own row) | 0 | 0 | Python alone |
 | Sequencer's testbench around the model, failed checks; unknown outputs after reset | 0; 0 | 0; 0 | RTL and model in Icarus |
-| Sequencer through ORFS on sky130hd at 100 MHz: violations; worst setup and hold slack, slow and fast, 5% derate | 0; at least 0 | 0; 3.92 and 0.47 ns slow, 6.83 and 0.15 ns fast | routed sequencer |
+| Sequencer through ORFS on sky130hd at 100 MHz: violations; worst setup and hold slack, slow and fast, 5% derate | 0; at least 0 | 0; 1.53 and 0.46 ns slow, 6.18 and 0.15 ns fast | routed sequencer |
 | C(Q) against C(QB) of the cell | within 1% (own row) | 0.24% | extracted cell |
 | Core: DRC (KLayout deck and Magic), LVS | clean, match | clean, match | drawn core |
 
@@ -114,7 +114,7 @@ corner named, on the extracted core):
 | gentime | core alone, one row regenerated from driven BCSW and WL, 600 ns (ss) | 1.8 min |
 | snm | 200 cells in one DC sweep (tt) | 12 s |
 | symmetry | the cell's Q and QB capacitance, two small-signal runs | 1 s |
-| model | block decks and DC imbalance runs for the model's figures, one row of the fingerprint file as 16 fingerprint cells, the model in Icarus, the core's generation time (ss) | 1.7 min |
+| model | block decks and DC imbalance runs for the model's figures, one row of the fingerprint file as 16 fingerprint cells, the model in Icarus, the core's generation time (ss) | 1.2 min |
 | noise | the tie currents of 256 extracted cells in one operating point, the tie's `.noise` at the metastable point and its sweep for flicker (tt) | 12 s |
 | noisy | the fingerprint row with noise on the seeded cell: sizing, one noiseless and three noisy regenerations (tt) | 8 s |
 | ageing | the fingerprint row, then the seeded cell's critical load shift by ten halvings (tt) | 12 s |
@@ -122,10 +122,10 @@ corner named, on the extracted core):
 | seq | block decks for the model's figures at tt, the sequencer's testbench and reset test in Icarus | 50 s |
 | flow | the sequencer through ORFS on sky130hd, then timing at the slow and fast corners (two cores) | 2.5 min |
 
-That whole `.ci/run`, both configurations side by side, took 26.3 minutes on 8 cores (182
-CPU-minutes) on a clean clone of commit 2329332 with an empty HOME, against the aim of 30. The same
-run of commit 1172656 on this machine took 19.2 minutes (136 CPU-minutes). The per-run times above
-come from earlier machines except those of the noise, noisy, ageing and identity benches, and run
+That whole `.ci/run`, both configurations side by side, took 21.8 minutes on 8 cores (141
+CPU-minutes) on a clean clone of commit 20fd791 with an empty HOME, against the aim of 30. The run
+of commit 2329332 took 26.3 minutes (182 CPU-minutes) on another machine of the same kind. The per-run times above
+come from earlier machines except those of the noise, noisy, model, ageing and identity benches, and run
 times differ by about a third between machines. Both configurations ended SIGNOFF PASS.
 `signoff/pending` holds the parts not built yet (the dummy ring, the drawn periphery's
 configurations, the measured identity figures and the model's enrollment support), the helper
