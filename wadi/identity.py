@@ -18,7 +18,7 @@ from functools import lru_cache
 import galois
 import numpy as np
 
-from .failure import CELLS, CHECK_BITS, Code, bounded_stable, choose_code, error_bound
+from .failure import CELLS, CHECK_BITS, Code, binomial_stable, choose_code, error_bound
 
 # The mask rate that sizes the code was taken over this many regenerations, and more would mask more
 REGENERATIONS = 15
@@ -305,8 +305,8 @@ def main(argv):
 
     # Both rates at their upper 95% bounds
     error = error_bound(*options.errors)
-    counts = bounded_stable(*options.masked)
-    chosen, met = choose_code(error, counts, options.ones, options.target)
+    mask_bound = error_bound(*options.masked)
+    chosen, met = choose_code(error, binomial_stable(mask_bound), options.ones, options.target)
     enrolled = enroll(read_regenerations(options.enroll), chosen.code)
     write_helper(helper_path, enrolled.helper)
     field = read_regenerations(options.field)
@@ -314,7 +314,7 @@ def main(argv):
     raw_errors = int(np.sum(raw != np.asarray(enrolled.identity)))
 
     print(f"error_bound = {error:.4g}")
-    print(f"mask_bound = {error_bound(*options.masked):.4g}")
+    print(f"mask_bound = {mask_bound:.4g}")
     print(f"design_count = {chosen.design_count}")
     print(f"code {chosen.code}")
     print(f"failure_rate = {chosen.failure:.3g}")
@@ -325,9 +325,9 @@ def main(argv):
     print(f"raw_errors = {raw_errors}")
     try:
         identity = reconstruct(field, read_helper(helper_path))
-    except IdentityError as error:
+    except IdentityError as refusal:
         # A refused reconstruction gives no identity, so it never counts as zero errors.
-        print(f"{error}")
+        print(refusal)
         print(f"errors = {max(raw_errors, 1)}")
         return
     print(f"errors = {sum(a != b for a, b in zip(identity, enrolled.identity))}")
