@@ -4,7 +4,7 @@ TCLSH ?= tclsh
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists benches layout fingerprint crossings ones-bias model-bits noise-hd flip-prob ageing plots test unit signoff clean
+.PHONY: all netlists benches layout fingerprint crossings ones-bias model-bits noise-hd flip-prob ageing identity-figures plots test unit signoff clean
 all: netlists benches vvp tb layout
 
 include rtl/build.mk
@@ -118,6 +118,47 @@ ageing: all
 	$(PYTHON) -m wadi.ageing build/ageing/spec/ageing build/ageing/ageing.csv tt ss > build/ageing/summary.txt
 	$(PYTHON) doc/ageing_plot.py build/ageing/ageing.csv doc/img/ageing.png
 	cat build/ageing/summary.txt
+
+# The identity's figures over 2,048 seeds a corner (outside CI). The split noise of each condition
+# is fitted on noisy runs of some seeds and checked on others: make flip-prob's and make noise-hd's
+# runs, and runs of its own at ff and at ss and ff with 1.8 V and 27 C. The fingerprint bench then
+# gives each seed's splits at tt, ss and ff, from which enrollment and reconstruction are drawn.
+# The model's flip files come from make model-bits' runs, which must be there too.
+IDENTITY_SEED ?= 20261226
+IDENTITY_JOBS ?= 8
+FLIP_RUNS := build/flip-prob/noisy/spec/noisy
+NOISE_RUNS := build/noise-hd/noisy/spec/noisy
+NOISE_FF_RUNS := build/noise-hd/noisy_ff/spec/noisy
+MODEL_RUNS := build/model-bits/spec/fingerprint
+identity-figures: all
+	@for folder in $(FLIP_RUNS) $(NOISE_RUNS) $(NOISE_FF_RUNS) $(MODEL_RUNS); do \
+	    test -d $$folder || { echo "no $$folder: run make flip-prob, noise-hd and model-bits first"; exit 1; }; \
+	done
+	@mkdir -p build/identity
+	$(SIGNOFF) sim signoff/wadi.toml noisy --corner ss,ff --at vdd=1.8 --at temp=27 --at noise_runs=8 \
+	    --samples 128 -j $(IDENTITY_JOBS) --out build/identity/noisy_nominal > build/identity/noisy.log 2>&1
+	$(SIGNOFF) sim signoff/wadi.toml noisy --corner ff --at noise_step_ps=10 --at noise_runs=8 \
+	    --samples 128 -j $(IDENTITY_JOBS) --out build/identity/noisy_ff >> build/identity/noisy.log 2>&1
+	$(SIGNOFF) sim signoff/wadi.toml fingerprint --corner tt,ss,ff --samples 2048 --seed $(IDENTITY_SEED) \
+	    -j $(IDENTITY_JOBS) --out build/identity/fingerprint > build/identity/fingerprint.log 2>&1
+	! grep -E 'runs failed|not measured' build/identity/noisy.log build/identity/fingerprint.log
+	$(PYTHON) -m wadi.enrolment fit --table build/identity/sigmas.txt \
+	    --fit tt=$(FLIP_RUNS):tt:1-64 --fit tt=$(NOISE_RUNS):tt:1-64 --check tt=$(NOISE_RUNS):tt:65-256 \
+	    --fit ss=$(FLIP_RUNS):ss:1-64 --fit ss=$(NOISE_RUNS):ss:1-64 --check ss=$(NOISE_RUNS):ss:65-256 \
+	    --fit ff=build/identity/noisy_ff/spec/noisy:ff:1-64 --fit ff=$(NOISE_FF_RUNS):ff:1-64 \
+	    --check ff=build/identity/noisy_ff/spec/noisy:ff:65-128 --check ff=$(NOISE_FF_RUNS):ff:65-256 \
+	    --fit sf=$(NOISE_RUNS):sf:1-128 --check sf=$(NOISE_RUNS):sf:129-256 \
+	    --fit fs=$(NOISE_RUNS):fs:1-128 --check fs=$(NOISE_RUNS):fs:129-256 \
+	    --fit ss_nominal=build/identity/noisy_nominal/spec/noisy:ss:1-64 \
+	    --check ss_nominal=build/identity/noisy_nominal/spec/noisy:ss:65-128 \
+	    --fit ff_nominal=build/identity/noisy_nominal/spec/noisy:ff:1-64 \
+	    --check ff_nominal=build/identity/noisy_nominal/spec/noisy:ff:65-128 > build/identity/fit.txt
+	for corner in $(MODEL_CORNERS); do \
+	    $(PYTHON) -m wadi.enrolment flips $(MODEL_RUNS) $$corner build/identity/sigmas.txt model/flips_$$corner.txt || exit 1; \
+	done
+	$(PYTHON) -m wadi.enrolment figures build/identity/fingerprint/spec/fingerprint tt ss ff \
+	    --sigmas build/identity/sigmas.txt > build/identity/figures.txt
+	cat build/identity/fit.txt build/identity/figures.txt
 
 # Datasheet plots and results table from the last signoff runs (outside CI; name the run)
 PLOT_RUN ?= the last signoff run of both configurations

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Fingerprint bench: one seeded cell regenerated at the corner and at 1.8 V, 27 C in one ngspice run.
 
-Prints flip (the corner's bit against the 1.8 V, 27 C bit of the same process and seed), bit, and
-split_mv, the cell's node split 1 ns after release at the corner. The row's wire loads are read from
+Prints flip (the corner's bit against the 1.8 V, 27 C bit of the same process and seed), bit,
+split_mv, the cell's node split 1 ns after release at the corner, and nominal_split_mv, the same
+split at 1.8 V and 27 C. The row's wire loads are read from
 the core in the run's netlist, less what the bench's own cells already carry, and each bitline also
 carries the idle column periphery.
 """
@@ -97,6 +98,7 @@ def main():
     print(f"flip = {int(bit != reference)}")
     print(f"bit = {bit}")
     print(f"split_mv = {1000 * (at_corner['q_early'] - at_corner['qb_early']):.3f}")
+    print(f"nominal_split_mv = {1000 * (at_nominal['q_early'] - at_nominal['qb_early']):.3f}")
     print(f"discharged_mv = {1000 * max(at_corner['q_discharged'], at_corner['qb_discharged']):.1f}")
     print(f"bl_load_ff = {loads['cbl'] * 1e15:.3f}")
     print(f"blb_load_ff = {loads['cblb'] * 1e15:.3f}")

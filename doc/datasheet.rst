@@ -334,8 +334,10 @@ mask bits set either way), and resets in the middle of an enrollment followed by
 ``lock`` it starts each of the four operations (refused, with no pin moved and no cell changed),
 raises ``lock`` in the middle of an enrollment, of a write-back write and on the edge of a start,
 checks that ``rdata`` and ``mask`` read zero after an enrollment and after a regeneration followed by
-``lock``, and runs an ordinary operation right after ``lock`` falls. The timed model has no
-per-cell flip probabilities yet, so a mask from noise is not simulated.
+``lock``, and runs an ordinary operation right after ``lock`` falls. A second bench
+(``tb/wadi_enroll_tb.sv``) enrolls every row twice with the timed model's cells flipping, once with
+known-answer chances and once with ``model/flips_tt.txt``, and checks each mask and majority against
+the bits that the model drew.
 
 Using the timed model
 ---------------------
@@ -347,6 +349,16 @@ Using the timed model
 file. A row reads X until it is written or regenerated, and any use that would upset the transistors
 (the header released while the wordline is high, a read during float or discharge, a write with
 BLGND high) leaves the affected cells X.
+
+By default the model is noiseless, and every regeneration of row r gives line r of the fingerprint
+file. With ``+wadi_flips=model/flips_CORNER.txt`` each cell of a regenerated row takes the other bit
+with its own chance, given in parts per million in line r, entry c of that file, so an enrollment
+shows the masks that device noise gives. The chances come from each cell's split and the noise
+fitted on the noisy bench at that corner (``make identity-figures``; about 12 cells of 256 are
+masked at tt). The draws come from ``$dist_uniform`` on the seed ``+wadi_flip_seed=N`` (default 1),
+so the same seed and the same operations give the same bits. The model stops on a flip file that is
+missing, short or garbled, or holds a number outside 0 to 1000000, and on a seed given without a
+flip file. Benches can read the flips drawn for each cell from ``flips_drawn[r][c]``.
 
 Lifetime
 --------
@@ -429,6 +441,55 @@ the bitline ground on one edge (releasing the row while its wordline is still hi
 regenerated rows without their write-back. A public identification use, which compares the raw 256
 bits against a threshold as the low-and-low paper does, keeps no secret and can tie ``lock`` low.
 
+Acceleration factors
+~~~~~~~~~~~~~~~~~~~~
+
+A stress test at a higher temperature and supply stands for a longer use. The thermal and voltage
+acceleration factors are those of "Evaluation of 90nm 6T-SRAM as Physical Unclonable Function for
+Secure Key Generation in Wireless Sensor Nodes" (section III.E), with its activation energy of 0.5 eV
+and voltage exponent of 2.6 per volt:
+
+    TAF = exp((Ea / k) (1 / T_use - 1 / T_stress)),   VAF = exp(gamma (V_stress - V_use))
+
+with temperatures in kelvin. The time of use that a stress test stands for is TAF VAF times the
+stress time. ``wadi.ageing.acceleration_factor(t_use_k, v_use, t_stress_k, v_stress)`` gives the
+product, and refuses a temperature that looks like Celsius. For example, 1,000 hours at 125 C and
+1.98 V stand for 5,090 hours (0.58 years) of use at 85 C and 1.98 V (TAF 5.09, VAF 1). The paper's
+own case (40 C and 1.2 V in use, 80 C and 1.32 V in stress) gives 8.17, 1.37 and 11.2, which the unit
+tests check.
+
+Identity
+--------
+
+An identity is taken from the 256 cells by enrollment once, at 1.8 V and 27 C, and is reconstructed
+on demand at any supply and temperature of the specification's range. Enrollment masks the cells that
+noise can turn over, and a BCH code in the code-offset form corrects the few stable bits that still
+come out wrong. The identity has 71 bits of entropy after what the public helper data gives away,
+and the chance that a die fails to give it back bit for bit is at most 8.3e-7 at every corner.
+
+Enrollment and reconstruction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Enrollment, once per die, with ``lock`` low:
+
+#. Enroll each row (op 3). Each gives the majority of 15 regenerations on ``rdata`` and the columns
+   that read both values on ``mask`` (16 x 195 = 3,120 cycles in all).
+#. Pass the 16 majority words and masks to ``wadi.identity.enroll_votes``, which returns the
+   identity and the helper data, and store the helper data.
+#. Write each row with the inverse of its enrolled word (the storage policy above), then raise
+   ``lock``.
+
+Reconstruction, with ``lock`` low:
+
+#. Regenerate and read each row (13 cycles a row), or take the majority of an odd number of
+   regenerations.
+#. Pass the words and the helper data to ``wadi.identity.reconstruct``, which applies the mask,
+   decodes and compares the check, and gives the identity or a refusal.
+#. Write back the inverse of the enrolled words and raise ``lock``.
+
+The identity is the 193 enrolled bits that the code takes, and holds 71 bits of min-entropy. A key
+of 64 bits is taken by hashing it.
+
 Helper data
 ~~~~~~~~~~~
 
@@ -450,29 +511,85 @@ tries of the 16-bit check take about 0.16 s of macro time:
 #. The identity controller must count refused reconstructions, keep the count across power-up,
    and stop after a small fixed number of them.
 
-The code is sized at the upper 95% bounds of the stable bits' error and of the mask rate, over dies,
-with the stable-cell count that one die in a million falls below. At the estimates that size it
-in CI today (1.89% and 4.79%, 0.465 ones, none of them measured yet) no code gives 64 bits at 1e-6
-a die. The measured figures, the
-identity's length and its failure rate are not made yet (``signoff/pending``, entries
-``helper-data`` and ``identity-figures``).
+The file for the product code is 236 bytes of text. It holds the code (BCH(255, 163) with t = 12,
+shortened by 62), the 256-bit mask, 92 parity offset bits, the 16-bit check and the seal.
 
-Acceleration factors
-~~~~~~~~~~~~~~~~~~~~
+Length and failure rate
+~~~~~~~~~~~~~~~~~~~~~~~
 
-A stress test at a higher temperature and supply stands for a longer use. The thermal and voltage
-acceleration factors are those of "Evaluation of 90nm 6T-SRAM as Physical Unclonable Function for
-Secure Key Generation in Wireless Sensor Nodes" (section III.E), with its activation energy of 0.5 eV
-and voltage exponent of 2.6 per volt:
+The code is sized over dies, at the upper 95% bounds of the stable bits' error and of the mask rate,
+with the stable-cell count that one die in a million falls below. A die with fewer stable cells than
+the code takes counts as failed. The rates come from the fingerprint bench on 2,048 seeds a corner
+with each cell's flip chance from its own split and the noise fitted on the noisy bench (``make
+identity-figures``, extracted cell and loads, with each noise sigma at the upper end of its 95%
+interval; the design notes give the runs).
 
-    TAF = exp((Ea / k) (1 / T_use - 1 / T_stress)),   VAF = exp(gamma (V_stress - V_use))
+.. list-table::
+   :header-rows: 1
 
-with temperatures in kelvin. The time of use that a stress test stands for is TAF VAF times the
-stress time. ``wadi.ageing.acceleration_factor(t_use_k, v_use, t_stress_k, v_stress)`` gives the
-product, and refuses a temperature that looks like Celsius. For example, 1,000 hours at 125 C and
-1.98 V stand for 5,090 hours (0.58 years) of use at 85 C and 1.98 V (TAF 5.09, VAF 1). The paper's
-own case (40 C and 1.2 V in use, 80 C and 1.32 V in stress) gives 8.17, 1.37 and 11.2, which the unit
-tests check.
+   * - Corner
+     - Cells masked (bound)
+     - Stable-bit error (bound)
+     - Identity bits
+     - Failure rate a die, fresh and after 10 years
+   * - tt, 1.8 V, 27 C
+     - 6.1% (7.05%)
+     - 0.10% (0.33%)
+     - 72.2
+     - 1.6e-13
+   * - ss, 1.62 V, -40 C
+     - 8.9% (9.99%)
+     - 0.59% (0.97%)
+     - 71.1
+     - 7.6e-8
+   * - ff, 1.98 V, 85 C
+     - 12.4% (13.61%)
+     - 0% (0.17%)
+     - 72.7
+     - 8.3e-7
+
+One code serves every corner, so the table's identity bits differ only through each corner's fraction
+of ones, and the product counts 71.1. Every cell whose bit moves between 1.8 V, 27 C and the corner
+was masked by enrollment. The figures after 10 years are bounded by the fresh ones, because under the
+inverse-storage policy ageing only moves a stable cell towards its enrolled bit. The limit of 1e-6 a
+die is met, and the goal of 1e-9 is not: it needs a stable-bit error bound under 0.45%. The
+supply and temperature corners sf and fs were not run on 2,048 seeds.
+
+Identification
+~~~~~~~~~~~~~~
+
+A public identification compares the raw 256 bits with a stored copy and accepts a Hamming distance
+up to a threshold, as the low-and-low paper does (section IV). Over 8 dies of 256 seeds a corner,
+the worst within-class distance is at ss: 9.6 bits mean and 3.0 sigma, a regeneration at the corner
+against one at 1.8 V and 27 C, both with noise. Different dies are 129.6 bits apart with a sigma of
+7.5 (252 pairs). The identification fail rate is the worse of false acceptance (the paper's false
+detection rate) and false rejection (its false alarm rate), each from a normal fit, and the
+threshold is the one that makes it least:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Bits
+     - Threshold
+     - False acceptance
+     - False rejection
+     - Fail rate
+   * - wadi-print at ss, 1.62 V, -40 C (``make identity-figures``, extracted cell and loads)
+     - 256
+     - 44
+     - 1.6e-30
+     - 1.3e-31
+     - 1.6e-30
+   * - low-and-low paper at 1.1 V or 100 C (its section IV)
+     - 128
+     - 18
+     - 
+     - 
+     - 4.45e-19
+
+Our figures rest on the tails of normal fits to 8,000 and 252 distances, so they say that the two
+classes are far apart, and are not counted events.
 
 Limitations
 -----------
@@ -483,5 +600,7 @@ Limitations
 - The model's generation time follows each row's weakest cell, floored for cells within a few tens of nA
   of balance, and misses 15% on rows that hold a cell that close to balance (4 of 32 check seeds at ss).
 - The dummy ring is not drawn.
-- The identity's length and failure rate are not measured yet, and at the estimates that size the
-  code no code gives 64 bits at 1e-6 a die.
+- The identity meets 1e-6 a die with 71 bits but misses the goal of 1e-9, and its figures come from
+  tt, ss and ff alone.
+- The flip chances take a normal tail in each cell's split 1 ns after release, which under-predicted
+  flips at its most likely sigma, so every figure takes the sigma's upper bound.

@@ -968,3 +968,141 @@ bench's CI runs. The model bench's runs are about 14% shorter without the header
 run of commit 2329332 took 26.3 minutes (182 CPU-minutes) on another machine of the same kind, so
 the two times are not compared further.
 
+
+Split noise fitted at its most likely sigma under-predicted flips
+-----------------------------------------------------------------
+
+The identity figures need each cell's chance to regenerate to the other bit. We take it as
+P = Phi(-|s| / sigma), where s is the cell's noiseless split 1 ns after release (the fingerprint
+bench's ``split_mv``) and sigma is the spread that noise gives that split at one condition, fitted
+by maximum likelihood to the flips of the noisy bench (``wadi.enrolment.fit_sigma``). Each fit was
+made on one set of seeds and checked on seeds it never saw, by the count of flips that it predicts
+there. At the most likely sigma, four of the seven conditions saw more flips on the check seeds than
+the 95% range of the prediction: tt 4 against 0 to 3, ff 17 against 2 to 11, ss at 1.8 V and 27 C 9
+against 1 to 7, and ff at 1.8 V and 27 C 14 against 3 to 13. The flips on the check seeds include
+cells 11 to 20 mV from balance at tt, which a normal tail in the split makes rarer than seen, so the
+split 1 ns after release is a rough measure of a cell's imbalance. The figures therefore take each
+sigma at the upper end of its 95% likelihood interval. There, every check holds, and fs over-predicts
+(0 flips seen against 1 to 7). Fits and checks are listed in the next entry.
+
+Identity figures on 2,048 seeds
+-------------------------------
+
+``make identity-figures`` ran the fingerprint bench on 2,048 seeds at tt, ss and ff (``signoff sim
+signoff/wadi.toml fingerprint --corner tt,ss,ff --samples 2048 --seed 20261226``, folder
+``build/identity/fingerprint``, extracted cell and loads). The noisy bench ran with 8 noisy
+regenerations a seed on seeds 1 to 128 at ss and ff with 1.8 V and 27 C (``build/identity/noisy_nominal``),
+and at ff (``build/identity/noisy_ff``, 10 ps steps). The sims were started by hand with the target's
+commands and fewer cores, and its analysis steps were then run as written. The split noise was fitted
+on those runs and on those of ``make flip-prob`` and ``make noise-hd``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Fit seeds
+     - Check seeds
+     - Sigma, most likely (95% interval), mV
+     - Check flips seen, predicted at the upper end
+   * - tt
+     - 1 to 64 (16 and 2 regenerations)
+     - 65 to 256 (2)
+     - 7.6 (4.8 to 12.6)
+     - 4, 0 to 6
+   * - ss
+     - 1 to 64 (16 and 2)
+     - 65 to 256 (2)
+     - 8.7 (6.3 to 11.7)
+     - 6, 3 to 12
+   * - ff
+     - 1 to 64 (8 and 2)
+     - 65 to 128 (8), 65 to 256 (2)
+     - 21.6 (13.9 to 35.6)
+     - 17, 8 to 20
+   * - sf
+     - 1 to 128 (2)
+     - 129 to 256 (2)
+     - 8.7 (5.3 to 14.3)
+     - 2, 1 to 8
+   * - fs
+     - 1 to 128 (2)
+     - 129 to 256 (2)
+     - 27.0 (16.4 to 46.2)
+     - 0, 1 to 7
+   * - ss at 1.8 V, 27 C
+     - 1 to 64 (8)
+     - 65 to 128 (8)
+     - 7.8 (4.9 to 14.1)
+     - 9, 5 to 15
+   * - ff at 1.8 V, 27 C
+     - 1 to 64 (8)
+     - 65 to 128 (8)
+     - 19.3 (13.5 to 27.5)
+     - 14, 8 to 20
+
+Each seed is enrolled by 15 regenerations at 1.8 V and 27 C, each drawn with its chance there, and
+reconstructed once at the corner with its chance there, on top of its corner flip (one fixed draw,
+seed 1, ``wadi.enrolment.enrol_and_reconstruct``). The sigmas were fitted on the noisy bench's own
+noiseless split and are applied to the fingerprint bench's. On seeds 1 to 256 the two agree within
+0.8 mV for cells within 40 mV of balance at tt, ss and sf, within 2.0 mV at fs and 4.6 mV at ff
+(``make model-bits`` against ``make noise-hd``), well under each corner's sigma.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Masked of 2,048 (bound)
+     - Stable bits in error (bound)
+     - Corner flips, unmasked
+     - Masked a die, 8 dies
+   * - tt
+     - 125 (7.05%)
+     - 2 of 1,923 (0.33%)
+     - 0
+     - 12 to 21
+   * - ss
+     - 182 (9.99%)
+     - 11 of 1,866 (0.97%)
+     - 35, 0
+     - 18 to 29
+   * - ff
+     - 253 (13.61%)
+     - 0 of 1,795 (0.17%)
+     - 32, 0
+     - 24 to 38
+
+Every cell whose bit moves at ss or ff reads both values in its 15 regenerations at 1.8 V and 27 C
+and is masked, so the stable bits' error is noise alone. The fraction of ones is 0.502 at tt (1,028
+of 2,048), and the end of its interval farthest from a half is 0.5255 (ss), 0.928 bits a cell.
+
+One code serves every corner, sized at the worst bounds (0.97% from ss, 13.61% masked from ff, 0.5255
+ones): BCH(255, 163) with t = 12, shortened by 62 to 193 cells, the count that one die in a million
+falls below at ff. It leaves 71.1 bits after the code-offset's 92 bits of leak, the entropy shortfall
+and the 16-bit check, and fails 1.6e-13 of dies at tt, 7.6e-8 at ss and 8.3e-7 at ff, where all of it
+is dies with fewer than 193 stable cells. The 1e-6 limit is met at every corner with 64 bits or more,
+with little room: the largest stable-bit error bound that still gives 64 bits at 1e-6 is 1.05%. The
+1e-9 goal is missed (it needs a bound under 0.45%), and stays in ``signoff/pending``.
+
+The figures after 10 years are the same as the fresh ones, as a bound. Under the inverse-storage
+policy every shift moves a stable cell towards its enrolled bit, which lowers its flip chance, and a
+cell whose corner bit differed comes back once the shift passes its critical shift (``make ageing``,
+256 seeds at tt and ss: no cell differs after any point of the sweep). The drawn ageing is not
+applied to the 2,048 seeds.
+
+For identification with the raw 256 bits, each of the 8 dies of a corner (seeds 1 to 256, 257 to 512
+and so on) was regenerated 1,000 times at the corner against a noisy regeneration at 1.8 V and 27 C.
+The worst corner is ss, with a within-class distance of 9.56 bits mean and 2.96 sigma. The 252
+distances between different dies (pairs from different seed sets over the three corners) have a
+mean of 129.6 and a sigma of 7.49. The threshold of 44 bits gives a false acceptance of 1.6e-30 and a
+false rejection of 1.3e-31 from normal fits of the two samples, as the low-and-low paper takes them,
+and no counted error in either sample.
+
+Model's enrollment in Icarus
+----------------------------
+
+The enrollment bench's first cut took one bit of a queue element indexed by variables
+(``drawn[i][c]`` of a ``logic [15:0]`` queue), which Icarus 13 refuses with "Array index expressions
+must be constant here". The bench now copies the element into a word and selects the bit from it.
+Its known-answer flip file first put both cells that always flip on cells whose noiseless bit is 1,
+so a 0 turned over was never tested. Reading the row against ``model/fingerprint_tt.txt`` showed it,
+and the second cell went to column 10, a 0.

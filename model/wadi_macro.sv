@@ -3,8 +3,9 @@
 // The decoder brings WLEN and HDROFF to the selected row's wordline and header t_decoder_ns after
 // the pins. A row takes D t_write_ns after its wordline opens with WEN, is read through precharged
 // bitlines with Q valid t_sense_ns after SAEN, and after a full discharge from a floated supply it
-// takes its bits from the fingerprint file generation_ns(r) after the header's release. Any use that
-// would upset the transistors leaves the cells concerned X, and a read of X cells gives X.
+// takes its bits from the fingerprint file generation_ns(r) after the header's release. With a flip
+// file, each cell of a regenerated row takes the other bit with its own chance. Any use that would
+// upset the transistors leaves the cells concerned X, and a read of X cells gives X.
 
 `timescale 1ns / 1ps
 
@@ -37,10 +38,16 @@ module wadi_macro (
     logic [15:0] fingerprint [ROWS];
     bit          loaded;
 
+    // Flip chances from +wadi_flips, in parts per million
+    bit          flipping = 1'b0;
+    int          flip_ppm [ROWS][16];
+    integer      flip_seed = 1;
+
     // Read by benches
     real  last_generation_ns;
     event generated;
     int   reports = 0;
+    int   flips_drawn [ROWS][16];
 
     // Generation time of row r from the header's release
     function automatic real generation_ns(int r);
@@ -60,7 +67,7 @@ module wadi_macro (
         return later_ns + t_recover_ns * $ln(1.0 + $exp(-gap_ns / t_recover_ns));
     endfunction
 
-    // ---- Parameter and fingerprint files ----
+    // ---- Parameter, fingerprint and flip files ----
 
     function automatic string without_newline(string line);
         int length = line.len();
@@ -237,6 +244,77 @@ module wadi_macro (
             $fatal(1, "wadi_macro: %s has %0d rows, not %0d", path, rows, ROWS);
     endtask
 
+    // A whole number of parts per million, from 0 to 1000000
+    function automatic int parts_per_million(string word, string path, int number);
+        int value;
+        if (word.len() > 7)
+            $fatal(1, "wadi_macro: %s line %0d gives %s, more than 1000000 ppm", path, number, word);
+        for (int i = 0; i < word.len(); i++)
+            if (!is_digit(word[i]))
+                $fatal(1, "wadi_macro: %s line %0d gives '%s', not a whole number of ppm", path, number,
+                       word);
+        void'($sscanf(word, "%d", value));
+        if (value > 1000000)
+            $fatal(1, "wadi_macro: %s line %0d gives %0d, more than 1000000 ppm", path, number, value);
+        return value;
+    endfunction
+
+    // Line r is row r, entry c is column c. With no file every regeneration is noiseless.
+    task automatic read_flips();
+        string path, line, seed;
+        int    file, number, rows, entries, start;
+
+        if (!$value$plusargs("wadi_flips=%s", path)) begin
+            if ($test$plusargs("wadi_flip_seed="))
+                $fatal(1, "wadi_macro: +wadi_flip_seed without +wadi_flips=FILE");
+            return;
+        end
+        if ($value$plusargs("wadi_flip_seed=%s", seed)) begin
+            if (seed.len() == 0 || seed.len() > 9)
+                $fatal(1, "wadi_macro: +wadi_flip_seed=%s is not a whole number below 1e9", seed);
+            for (int i = 0; i < seed.len(); i++)
+                if (!is_digit(seed[i]))
+                    $fatal(1, "wadi_macro: +wadi_flip_seed=%s is not a whole number below 1e9", seed);
+            void'($sscanf(seed, "%d", flip_seed));
+        end
+        file = $fopen(path, "r");
+        if (file == 0)
+            $fatal(1, "wadi_macro: cannot open %s", path);
+
+        number = 0;
+        rows = 0;
+        while ($fgets(line, file)) begin
+            number++;
+            line = without_comment(without_newline(line));
+            entries = 0;
+            start = -1;
+            for (int i = 0; i <= line.len(); i++)
+                if (i == line.len() || line[i] == " " || line[i] == "\t") begin
+                    if (start >= 0) begin
+                        if (rows == ROWS)
+                            $fatal(1, "wadi_macro: %s has more than %0d rows (line %0d)", path, ROWS,
+                                   number);
+                        if (entries < 16)
+                            flip_ppm[rows][entries] = parts_per_million(line.substr(start, i - 1), path,
+                                                                        number);
+                        entries++;
+                        start = -1;
+                    end
+                end else if (start < 0)
+                    start = i;
+            if (entries == 0)
+                continue;
+            if (entries != 16)
+                $fatal(1, "wadi_macro: %s line %0d has %0d entries, not 16", path, number, entries);
+            rows++;
+        end
+        $fclose(file);
+        if (rows != ROWS)
+            $fatal(1, "wadi_macro: %s has %0d rows, not %0d", path, rows, ROWS);
+        flipping = 1'b1;
+        $display("wadi_macro: flip chances from %s, seed %0d", path, flip_seed);
+    endtask
+
     // ---- Array ----
 
     typedef enum logic [2:0] {
@@ -282,6 +360,7 @@ module wadi_macro (
         read_params();
         take_figures();
         read_fingerprint();
+        read_flips();
         for (int r = 0; r < ROWS; r++) begin
             state[r]    = HELD;
             writing[r]  = 1'b0;
@@ -377,6 +456,20 @@ module wadi_macro (
 
     // ---- Regeneration ----
 
+    // Each cell leaves its fingerprint bit with its own chance. The standard gives $dist_uniform's
+    // algorithm, so one seed draws the same bits in the same order on any simulator.
+    function automatic logic [15:0] regenerated(int r);
+        logic [15:0] bits = fingerprint[r];
+        if (!flipping)
+            return bits;
+        for (int c = 0; c < 16; c++)
+            if ($dist_uniform(flip_seed, 0, 999999) < flip_ppm[r][c]) begin
+                bits[c] = !bits[c];
+                flips_drawn[r][c]++;
+            end
+        return bits;
+    endfunction
+
     task automatic start_discharge(int r);
         cells[r]   = 'x;
         writing[r] = 1'b0;
@@ -445,7 +538,7 @@ module wadi_macro (
             DISCHARGING:
                 state[r] = DISCHARGED;
             GENERATING: begin
-                cells[r] = fingerprint[r];
+                cells[r] = regenerated(r);
                 state[r] = HELD;
                 last_generation_ns = $realtime - released_at[r];
                 -> generated;

@@ -10,6 +10,7 @@ from wadi.failure import (Code, SizingError, best_threshold, binomial_stable, bi
                           normal_rates, one_die_failure, point_stable, repetition_error, shortfall,
                           size_code)
 from wadi.identity import (REFUSED, EnrollmentError, HelperError, IdentityError, _bch, bit_rows, enroll,
+                           enroll_votes,
                            helper_text, main, parse_helper, read_helper, read_regenerations,
                            reconstruct, write_helper)
 
@@ -50,6 +51,18 @@ def test_the_committed_die_is_recovered_through_its_errors(die):
     assert 3 <= raw <= REVIEW_CODE.correctable
     assert reconstruct(field, enrolled.helper) == enrolled.identity
     assert reconstruct(rows[:3], enrolled.helper) == enrolled.identity
+
+
+def test_the_sequencers_votes_give_the_same_helper(die):
+    rows, enrolled = die
+    assert enroll_votes(enrolled.majority, enrolled.mask, REVIEW_CODE) == enrolled
+    # rows of 16 words, as the sequencer gives them, read in the same cell order
+    words = np.asarray(enrolled.majority).reshape(16, 16)
+    assert enroll_votes(words, np.asarray(enrolled.mask).reshape(16, 16), REVIEW_CODE) == enrolled
+    with pytest.raises(EnrollmentError):
+        enroll_votes(enrolled.majority[:-1], enrolled.mask[:-1], REVIEW_CODE)
+    with pytest.raises(EnrollmentError):
+        enroll_votes([2] + list(enrolled.majority[1:]), enrolled.mask, REVIEW_CODE)
 
 
 def test_mask_marks_every_cell_that_disagrees_once():

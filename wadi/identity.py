@@ -134,6 +134,15 @@ def enroll(regenerations, code, count=REGENERATIONS):
         raise EnrollmentError(f"{rows.shape[0]} regenerations, enrollment takes exactly {count}")
     voted = (2 * rows.sum(axis=0) > rows.shape[0]).astype(np.uint8)
     mask = (rows.min(axis=0) != rows.max(axis=0)).astype(np.uint8)
+    return enroll_votes(voted, mask, code)
+
+
+def enroll_votes(voted, mask, code):
+    """Helper data from the sequencer's enrollment of every row: each cell's majority and mask bit
+    (rdata and mask of the 16 rows, in cell order 16 row + column)."""
+    voted, mask = (np.asarray(bits, dtype=np.uint8).ravel() for bits in (voted, mask))
+    if voted.shape != (CELLS,) or mask.shape != (CELLS,) or np.any(voted > 1) or np.any(mask > 1):
+        raise EnrollmentError(f"the majority and the mask must each hold {CELLS} bits")
     identity = voted[_used_cells(mask, code)]
 
     symbols = identity.reshape(-1, code.repetition)

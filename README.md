@@ -86,6 +86,7 @@ operation and the areas. In short, from the `.ci/run` on a clean clone of commit
 | Ageing bench's netlist copy at zero shift against the fingerprint bench, 8 seeds (own row) | 0 | 0 | extracted cell and loads |
 | Identity bits in error after correction, committed statistical die (own row) | 0 | 0 | Python alone |
 | Sequencer's testbench around the model, failed checks; unknown outputs after reset | 0; 0 | 0; 0 | RTL and model in Icarus |
+| Enrollments of every row with the model's cells flipping, known-answer and tt chances: failed checks (own rows) | 0; 0 | 0; 0 | RTL and model in Icarus |
 | Sequencer through ORFS on sky130hd at 100 MHz: violations; worst setup and hold slack, slow and fast, 5% derate | 0; at least 0 | 0; 1.53 and 0.46 ns slow, 6.18 and 0.15 ns fast | routed sequencer |
 | C(Q) against C(QB) of the cell | within 1% (own row) | 0.24% | extracted cell |
 | Core: DRC (KLayout deck and Magic), LVS | clean, match | clean, match | drawn core |
@@ -102,6 +103,13 @@ noisy fingerprint bench adds seeded channel noise, flicker offsets and a kT/C sa
 cell in its own copy of the extracted netlist (row hd_within_noise), and the latch estimate from `.noise` stands beside it (row
 noise_hd_estimate). The ageing estimate, the helper data and the sequencer's enrollment mode are
 described in the datasheet.
+
+The identity (datasheet, section Identity) is 71 bits, reconstructed bit for bit with a failure
+rate of at most 8.3e-7 a die at tt, ss and ff (limit 1e-6, goal 1e-9), fresh and after 10 years
+under the inverse-storage policy, from `make identity-figures` on 2,048 seeds a corner (extracted
+cell and loads, with each cell's flip chance from its own split). Its code is BCH(255, 163) with
+t = 12, from the BCH codes of the galois package. The raw 256 bits identify a die with a fail rate
+of 1.6e-30 at a threshold of 44 bits (normal fits, worst corner ss).
 
 The benches are single-threaded. Measured CPU time for one run on one core (from `signoff sim` at the
 corner named, on the extracted core):
@@ -127,10 +135,10 @@ CPU-minutes) on a clean clone of commit 20fd791 with an empty HOME, against the 
 of commit 2329332 took 26.3 minutes (182 CPU-minutes) on another machine of the same kind. The per-run times above
 come from earlier machines except those of the noise, noisy, model, ageing and identity benches, and run
 times differ by about a third between machines. Both configurations ended SIGNOFF PASS.
-`signoff/pending` holds the parts not built yet (the dummy ring, the drawn periphery's
-configurations, the measured identity figures and the model's enrollment support), the helper
-data's sizing (at the bounds of the figures it is sized at, no code gives 64 bits at 1e-6 a die),
-the model's generation time on four ss seeds that CI does not run (15.1 to 24.4% against 15%), and
+`signoff/pending` holds the parts not built yet (the dummy ring and the drawn periphery's
+configurations), the identity's goal of 1e-9 a die (1e-6 is met), the flip chances' fit, which at
+its most likely sigma under-predicts flips on unseen seeds, the model's generation time on four ss
+seeds that CI does not run (15.1 to 24.4% against 15%), and
 the fingerprint bench's time step near balance. The areas are in the datasheet: the cell is 14.1 um2 on its
 pitch and the core 4,068 um2.
 
@@ -144,12 +152,14 @@ pitch and the core 4,068 um2.
     make noise-hd       # within-class distance with device noise, 256 seeds at every corner
     make flip-prob      # flip probability of 64 cells regenerated 16 times with noise at tt and ss
     make ageing         # within-class distance after NBTI ageing under both storage policies
+    make identity-figures  # the identity's figures on 2,048 seeds at tt, ss and ff, and the model's flip files
     make plots          # the datasheet's plots and results table from the last signoff runs
 
 `make` alone builds the generated netlists, the generated decks, the co-simulated logic, the logic
 testbenches and the drawn layouts from source. Every target after `make test` runs outside CI. The
-results of `make crossings`, `make ones-bias`, `make noise-hd`, `make flip-prob` and `make ageing`
-are recorded in `doc/design_notes.rst`, the files of `make model-bits` are committed in `model/`,
+results of `make crossings`, `make ones-bias`, `make noise-hd`, `make flip-prob`, `make ageing` and
+`make identity-figures` are recorded in `doc/design_notes.rst`, the files of `make model-bits` and
+the flip files of `make identity-figures` are committed in `model/`,
 and the output of `make plots` and the plot of `make ageing` in `doc/img/` and `doc/results.rst`.
 
 The project needs `signoff`, the sign-off tool installed on these machines, as well as ngspice with
