@@ -292,7 +292,7 @@ The sequencer
 Liberty corners one at a time with a 5% derate. It routes with no violation on an 87 um square die,
 with 1.53 ns of setup slack and 0.46 ns of hold slack at the slow corner and 6.18 ns and 0.15 ns at
 the fast one, with the platform's nominal extraction at both (the ``.ci/run`` on a clean clone of
-commit 20fd791). Its own testbench runs it around the timed model with a fixed-seed random order of regenerations, writes and reads, a start while busy and a reset
+commit c98d6d0). Its own testbench runs it around the timed model with a fixed-seed random order of regenerations, writes and reads, a start while busy and a reset
 in the middle of a regeneration, and checks the pin protocol and every read word.
 
 An enrollment (op 3) regenerates and reads row ``addr`` 15 times back to back, which takes

@@ -1106,3 +1106,16 @@ must be constant here". The bench now copies the element into a word and selects
 Its known-answer flip file first put both cells that always flip on cells whose noiseless bit is 1,
 so a 0 turned over was never tested. Reading the row against ``model/fingerprint_tt.txt`` showed it,
 and the second cell went to column 10, a 0.
+
+CI time with the identity's rows
+--------------------------------
+
+The ``.ci/run`` on a clean clone of commit c98d6d0 with an empty HOME took 30.0 minutes (30:00.9)
+on 8 cores and 191 CPU-minutes, with a largest resident set of 2.7 GB, and ended SIGNOFF PASS in
+both configurations (the macro's: spec 26 of 26, faults 4 of 4; the core's: DRC, LVS and
+extraction 4 of 4 each, spec 3 of 3, faults 2 of 2). For its last eight minutes three other
+workers' block simulations and layout checks ran on the same machine, up to six processes beside
+CI's eight, so this time and its CPU time are not a measure of CI alone. What the commit adds to CI
+is small: two enrollment runs of the sequencer's bench (about 1 s), about 6 s of unit tests, and one
+more printed figure in the fingerprint bench. The quiet run of commit 20fd791 took 21.8 minutes
+(141 CPU-minutes). CI is timed again on a quiet machine with the drawn periphery.

@@ -66,7 +66,7 @@ storage policy).
 
 The datasheet, `doc/datasheet.rst`, gives every row of the specification at every corner with its
 limit, the netlist it comes from and the run that made it, with its plots, the energy of each
-operation and the areas. In short, from the `.ci/run` on a clean clone of commit 20fd791:
+operation and the areas. In short, from the `.ci/run` on a clean clone of commit c98d6d0:
 
 | Row | Limit | Worst figure | Netlist |
 | --- | --- | --- | --- |
@@ -130,9 +130,10 @@ corner named, on the extracted core):
 | seq | block decks for the model's figures at tt, the sequencer's testbench and reset test in Icarus | 50 s |
 | flow | the sequencer through ORFS on sky130hd, then timing at the slow and fast corners (two cores) | 2.5 min |
 
-That whole `.ci/run`, both configurations side by side, took 21.8 minutes on 8 cores (141
-CPU-minutes) on a clean clone of commit 20fd791 with an empty HOME, against the aim of 30. The run
-of commit 2329332 took 26.3 minutes (182 CPU-minutes) on another machine of the same kind. The per-run times above
+That whole `.ci/run`, both configurations side by side, took 30.0 minutes on 8 cores (191
+CPU-minutes) on a clean clone of commit c98d6d0 with an empty HOME, against the aim of 30, with
+other simulations sharing the machine for its last eight minutes (see the design notes). The run of
+commit 20fd791 took 21.8 minutes (141 CPU-minutes) on a quiet machine. The per-run times above
 come from earlier machines except those of the noise, noisy, model, ageing and identity benches, and run
 times differ by about a third between machines. Both configurations ended SIGNOFF PASS.
 `signoff/pending` holds the parts not built yet (the dummy ring and the drawn periphery's
