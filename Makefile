@@ -16,9 +16,9 @@ netlists: cells/wadi_core.spice cells/wadi_core_wired.spice cells/wadi_macro.spi
 cells/wadi_core.spice cells/wadi_core_wired.spice cells/wadi_macro.spice &: cells/levels.tcl cells/card.tcl FORCE
 	$(TCLSH) cells/levels.tcl
 
-benches: benches/snm.sp benches/gentime.sp benches/macro.sp benches/sram.sp
+benches: benches/snm.sp benches/gentime.sp benches/macro.sp benches/sram.sp benches/macro_drawn.sp
 
-benches/macro.sp benches/sram.sp &: benches/whole.tcl cells/card.tcl FORCE
+benches/macro.sp benches/sram.sp benches/macro_drawn.sp &: benches/whole.tcl cells/card.tcl FORCE
 	$(TCLSH) benches/whole.tcl
 
 benches/%.sp: benches/%.tcl FORCE
@@ -26,11 +26,13 @@ benches/%.sp: benches/%.tcl FORCE
 
 FORCE:
 
-# Drawn core, from the kit's device generators; every size is read from cells/*.spice
+# Drawn blocks, from the kit's device generators; every size is read from cells/*.spice. The macro
+# is assembled from the core and the periphery, and its LEF abstract is written with it.
 MAGIC ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := wadi_cell wadi_hdr wadi_blgnd
+PERIPHERY := wadi_dec wadi_sa wadi_colpw
 
-layout: build/layout/wadi_core.gds
+layout: build/layout/wadi_macro.gds
 
 build/layout/%.gds: layout/%.tcl cells/%.spice layout/devices.tcl
 	@mkdir -p $(@D)
@@ -38,10 +40,16 @@ build/layout/%.gds: layout/%.tcl cells/%.spice layout/devices.tcl
 	$(MAGIC) $< </dev/null
 	test -s $@
 
-build/layout/wadi_core.gds: layout/wadi_core.tcl $(DRAWN:%=build/layout/%.gds)
+build/layout/wadi_core.gds: layout/wadi_core.tcl layout/placing.tcl $(DRAWN:%=build/layout/%.gds)
 	rm -f $@
 	$(MAGIC) $< </dev/null
 	test -s $@
+
+build/layout/wadi_macro.gds: layout/wadi_macro.tcl layout/placing.tcl cells/wadi_macro.spice build/layout/wadi_core.gds \
+		$(PERIPHERY:%=build/layout/%.gds)
+	rm -f $@ build/layout/wadi_macro.lef
+	$(MAGIC) $< </dev/null
+	test -s $@ && test -s build/layout/wadi_macro.lef
 
 # One regeneration on the whole circuit at typical, first seed
 fingerprint: all
@@ -163,26 +171,30 @@ identity-figures: all
 # Datasheet plots and results table from the last signoff runs (outside CI; name the run)
 PLOT_RUN ?= the last signoff run of both configurations
 plots: layout
-	$(PYTHON) doc/plots.py "$(PLOT_RUN)" build/signoff/wadi build/signoff/wadi_core build/layout doc/img
+	$(PYTHON) doc/plots.py "$(PLOT_RUN)" build/signoff build/layout doc/img
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration is run whole, side by side, and a failed one fails the target after all have run.
-# Memory bounds how many runs go at once: a whole-macro run on the extracted core holds about 2.7 GB
-# and a core run about 1.7 GB, so seven macro runs and one core run (20.6 GB) fit in 24 GB. The
-# macro's configuration holds about six times the core's work, so it takes seven cores and the
-# core's one, and the two end at about the same time.
+# Every configuration is run whole, and a failed one fails the target after all have run. Memory
+# bounds how many runs go at once: a whole-macro run holds about 2.8 GB, a core run about 1.7 GB. The
+# macro's configuration takes six cores, the core's one, and the drawn periphery's blocks and the
+# macro drawn whole run one after another on the eighth, so at most 21.3 GB is held at once.
 SIGNOFF_LOGS := $(CONFIGS:signoff/%.toml=build/%.signoff.log)
-JOBS_wadi := 7
+JOBS_wadi := 6
 JOBS_wadi_core := 1
+CHAINED := wadi_dec wadi_colpw wadi_sa wadi_macro
 
 build/%.signoff.log: FORCE
 	@mkdir -p $(@D)
-	-$(SIGNOFF) run -j $(or $(JOBS_$*),2) signoff/$*.toml > $@ 2>&1
+	-$(SIGNOFF) run -j $(or $(JOBS_$*),1) signoff/$*.toml > $@ 2>&1
+
+build/chained.signoff: FORCE
+	@mkdir -p $(@D)
+	-for name in $(CHAINED); do $(SIGNOFF) run -j 1 signoff/$$name.toml > build/$$name.signoff.log 2>&1; done
 
 signoff: all
-	@$(MAKE) --no-print-directory -j 2 $(SIGNOFF_LOGS)
+	@$(MAKE) --no-print-directory -j 3 build/wadi.signoff.log build/wadi_core.signoff.log build/chained.signoff
 	@status=0; for log in $(SIGNOFF_LOGS); do \
 	    cat $$log; \
 	    tail -n 1 $$log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \

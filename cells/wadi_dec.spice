@@ -42,10 +42,6 @@ XPB PN B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2352 as=0.2352 pd=2.
 XIP P PN VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.56 as=0.56 pd=4.56 ps=4.56
 * 1 um: half the pull-up, the select line is not timing critical
 XIN P PN VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.28 as=0.28 pd=2.56 ps=2.56
-
-* estimated wire load
-* 40 um of metal 2 along the 16 rows at their 2.11 um pitch, 0.2 fF/um between bus neighbours
-CP P VSS 8f
 .ends wadi_dec_sel
 
 * enable buffer, drives the enable line of all sixteen rows
@@ -58,10 +54,6 @@ XN1 OUTN IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1176 as=0.1176 pd
 XP2 OUT OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.12 as=1.12 pd=8.56 ps=8.56
 * 2 um: same edge rate as the pull-up
 XN2 OUT OUTN VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.56 as=0.56 pd=4.56 ps=4.56
-
-* estimated wire load
-* 40 um of metal 2 along the 16 rows, as a predecode line
-COUT OUT VSS 8f
 .ends wadi_dec_buf
 
 * one row: WL = EN and PA and PB, BCSW = HOFF and PA and PB
@@ -106,12 +98,6 @@ XHPB HN PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2352 as=0.2352 pd=
 XHDP BCSW HN VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.28 as=0.28 pd=2.56 ps=2.56
 * 0.5 um: half the pull-up
 XHDN BCSW HN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.14 as=0.14 pd=1.56 ps=1.56
-
-* estimated wire loads, from the drivers to the core's edge
-* 5 um of metal 3 at 0.1 fF/um
-CWL WL VSS 0.5f
-* 5 um of metal 1 at 0.12 fF/um
-CBCSW BCSW VSS 0.6f
 .ends wadi_dec_row
 
 .subckt wadi_dec A0 A1 A2 A3 WLEN HDROFF

@@ -46,53 +46,67 @@ a SAEN cycle. The sequencer takes a new start in the last cycle of an operation,
 Pins
 ----
 
+Every pin leaves the macro's bottom edge, on the layer given (``build/layout/wadi_macro.lef``, which
+``make`` writes from the assembled layout; x is from the macro's left edge).
+
 .. list-table::
    :header-rows: 1
 
    * - Pin
      - Direction
      - Active
+     - Layer, x (um)
      - Effect
    * - A3..A0
      - in
      -
+     - met2; A0 8.79, A1 10.47, A2 8.37, A3 9.63
      - row address; change it only while HDROFF is low and, up to the decoder's delay, while WLEN
        is low
    * - WLEN
      - in
      - high
+     - met2; 7.95
      - wordline of row A
    * - HDROFF
      - in
      - high
+     - met2; 10.89
      - header of row A off, so its VBC floats
    * - BLGND
      - in
      - high
+     - met3; 123.665
      - every bitline pair grounded; only while HDROFF is high
    * - PCHB
      - in
      - low
+     - met3; 131.245
      - every bitline pair precharged and equalised to VDD
    * - WEN
      - in
      - high
+     - met3; 132.445
      - write drivers on: D = 1 stores a 1 (node Q, on the BL side, high); never with SAEN
    * - D15..D0
      - in
      -
+     - met2; D[i] at 26.225 + 6.68 i
      - write data, column i on D[i]
    * - SAEN
      - in
      - high
+     - met3; 130.045
      - sense amplifiers resolve; Q = 1 when BL is above BLB
    * - Q15..Q0
      - out
      -
+     - met3; Q[i] at 25.38 + 6.68 i
      - read data, held after SAEN falls
    * - VDD, VSS
      - supply
      -
+     - met2; VDD 20.44, VSS 21.53
      - 1.62 V to 1.98 V
 
 Results
@@ -272,17 +286,96 @@ ngspice's own settings (see the design notes).
      - 3.2 pJ
      - sram, seeds 1 and 2
 
-Area
-----
+Layout and area
+---------------
+
+.. image:: img/layout_macro.png
+
+The macro is drawn whole in Magic from the kit's device generators (``layout/``, built by ``make``)
+and assembled by abutment: the decoder on the left of the core, and under each column a sense
+amplifier and then a precharge and write driver, which reach the bottom edge where every pin leaves.
+Straps of a few tenths of a micron join the blocks across the gaps that keep their edge shapes
+apart. ``make`` also writes the LEF abstract, ``build/layout/wadi_macro.lef``, with every pin on
+metal 2 or 3 and its direction and use, and the rest of each layer as obstruction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+     - Area (um2)
+     - Transistors
+   * - wadi_macro, outline
+     - 133.36 x 57.28
+     - 7,638 (budget 9,000)
+     - 2,520
+   * - wadi_core: 16 x 16 cells, row headers, grounding pairs
+     - 109.83 x 37.04
+     - 4,068
+     - 1,584
+   * - wadi_dec
+     - 19.73 x 51.06
+     - 1,007
+     - 328, drawn as 388 fingers
+   * - wadi_sa, one a column
+     - 6.68 x 14.53
+     - 97.0
+     - 29, drawn as 36 fingers
+   * - wadi_colpw, one a column
+     - 6.68 x 4.91
+     - 32.8
+     - 9
 
 .. image:: img/layout_cell.png
 
-.. image:: img/layout_core.png
+The drawn cell is 6.68 um by 2.11 um on its pitch (14.1 um2). Each size is the block's abutment
+outline; signoff's ``area_um2`` figures are a little larger where an implant reaches past the
+outline. The sense amplifier's input pair, latch nMOS and latch pMOS are each split into two equal
+fingers, interdigitated M P M P with the two fingers of a device facing opposite ways, and the tail's
+two fingers sit at the ends of the input row, so every input finger has the same neighbours. The
+amplifier is drawn as its own mirror image with M and P exchanged, so its two outputs see matched
+wiring (4.45 fF on OUTM and 4.37 fF on OUTP, extracted). Its systematic offset with mismatch off is
+5.0, 2.6 and 6.7 mV at tt, ss and ff on the extracted layout, against 1.5 to 2.1 mV on the
+schematic (bisection decks run while it was drawn, not kept). The column driver is mirrored about
+the column's centre. The ring of dummy cells around the array is not drawn.
 
-The drawn cell is 6.68 um by 2.11 um on its pitch (14.1 um2), and the core, with its row headers on
-the left and its grounding pairs below, is 109.8 um by 37.0 um (4,068 um2, signoff's
-``wadi_core.area_um2``). The ring of dummy cells around the array is not drawn yet. The decoder,
-the column periphery and the sense amplifiers are schematic only.
+Drawn blocks on their own
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each drawn block has a configuration of its own that runs DRC, LVS and its extraction and judges it
+alone at tt, ss and ff on seeds 1 and 2 (the column driver also at fs, 1.62 V, -40 C). The figures
+are from the extracted blocks (hand runs of ``signoff run`` on each configuration while they were
+drawn; ``doc/results.rst`` gives the CI run's).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block and bench
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - wadi_sa, ``benches/sense.sp``: Q settled within 10% of its rail after SAEN, 100 mV split of
+       either sign, bitlines loaded as in the column and driven through 50 kohm
+     - 5 ns, no wrong decision
+     - 0.95 ns
+     - 1.39 ns
+     - 0.72 ns
+   * - wadi_colpw, ``benches/write.py``: slowest write of 16 extracted cells, each value over its
+       opposite, from WEN to both storage nodes past VDD/2
+     - 5 ns
+     - 0.68 ns
+     - 0.92 ns (fs, 1.62 V, -40 C: 0.89 ns)
+     - 0.56 ns
+   * - wadi_dec, ``benches/decode.py``: slowest selected WL to 90% of its swing after WLEN, with the
+       extracted core's loads; highest unselected line
+     - 2.5 ns; 10% of VDD
+     - 0.54 ns; 1.4%
+     - 0.79 ns; 1.1%
+     - 0.44 ns; 1.5%
+
+On the macro extracted whole (``signoff/wadi_macro.toml``, row function_drawn) a regeneration of
+row 5 under the sequencer reads back every bit at tt on both seeds.
 
 The sequencer
 -------------

@@ -1119,3 +1119,79 @@ CI's eight, so this time and its CPU time are not a measure of CI alone. What th
 is small: two enrollment runs of the sequencer's bench (about 1 s), about 6 s of unit tests, and one
 more printed figure in the fingerprint bench. The quiet run of commit 20fd791 took 21.8 minutes
 (141 CPU-minutes). CI is timed again on a quiet machine with the drawn periphery.
+
+Column driver's write stack and crossing data lines
+---------------------------------------------------
+
+The first drawing of ``wadi_colpw`` put each write stack's two devices on one diffusion with a shared
+middle contact. The data device's gate contact then landed 0.20 um from the enable gate's poly end
+against the rule's 0.21, because the generator contacts both sides and its gate pad overhangs the
+gate by 0.09 um. Each device now has its own diffusion, 0.27 um apart, joined in li. D drives the
+BLB stack and DBAR the BL stack, and a straight poly link between the inverter's gates ran DBAR into
+the pMOS gate contact. D now runs as a poly jog under the WEN rail to the nMOS gate on the centre
+line, and DBAR goes up in li on the far side. Each generated pMOS carries its own n-well 0.5 um past
+its diffusion, which stood 0.32 um above the block's well and left 0.3 um gaps (nwell.2a), so the
+block's well now takes its top from the devices' own wells. The n-tap stops 0.315 um from the side
+edges for the 0.18 um well enclosure, and Magic's via1 is drawn as its 0.26 um area rather than
+the 0.15 um cut (hand DRC runs of the block while it was drawn).
+
+Decoder's generator cells saved empty
+-------------------------------------
+
+The first decoder script defined a Tcl procedure named ``snap``, which is Magic's own command, and
+the kit's device generator calls it to set and restore its snap mode. Every device cell was then
+saved with its properties only, and DRC found hundreds of isolated contacts. The procedure was
+renamed. The generator's pFET also carries its own n-well 0.31 um past its diffusion, not the
+rule's 0.18, so n-to-p gaps sized on 0.18 failed diff/tap.9 and nwell.2a; they are now 0.65 um.
+Magic checks spacing at corners as squares, so staggered gate contacts went 0.54 um apart, and
+0.30 um metal 3 jogs against 0.33 um via pads left 0.015 um notches (met3.2) until the strips were
+widened to 0.33 um. The core scripts still define a procedure named ``grid``, which shadows a Magic
+command that no kit generator calls today.
+
+Locked block rows run at typical alone
+--------------------------------------
+
+The locked rows of the drawn blocks (sense_errors, write_errors and decode_errors) give two samples
+and no corners, and signoff runs such a row at typical only. The first whole run of the column
+driver's configuration judged tt seeds 1 and 2 and nothing else. Each block's configuration now adds
+a project row with the same figure and limit at every corner of its limits file, the column driver's
+fs at 1.62 V and -40 C among them.
+
+Decoder bench with the whole core as its load
+---------------------------------------------
+
+The decoder's bench first put the whole extracted core in its deck as the load of the wordlines and
+header gates. That took 162 CPU-seconds and 2.05 GB a run for a wordline rise of 0.556 ns at tt. The
+bench now loads each line with the extracted core's capacitance on it, keeping the couplings between
+wordlines and to the header gates, and one device a line for the core's gates. It takes 20
+CPU-seconds and 0.41 GB and gives 0.531 ns, 4% early, which the bench states (hand runs at tt).
+
+Macro's via stacks lost their lower cut
+---------------------------------------
+
+The first assembly of ``wadi_macro`` stacked via1 and via2 at one point to bring BLGND and the column
+controls up to metal 3. Magic replaced the via1 under the via2, and LVS found BLGND's 32 gates on a
+net of their own (the flattened GDS had metal 1, metal 2 and via2 at the stack, and no via1). Its
+via1 taps to the supply straps were drawn 0.23 um tall, under the 0.26 um that Magic needs to cut a
+via, so every column block's n-well and VDD came out apart from VDD. The stack now steps via2 0.45 um
+along a metal 2 bar, and the taps are 0.26 um tall (``signoff run signoff/wadi_macro.toml --only
+drc,lvs``: DRC clean and LVS matched after both changes).
+
+Sense amplifier's systematic offset from its wiring
+---------------------------------------------------
+
+The first drawing of ``wadi_sa`` interleaved each matched pair A B B A in one row. With mismatch off,
+the extracted amplifier needed about 90 mV of split to decide at tt, against 1.5 mV for the
+schematic. The internal enable SAENI ran beside the OUTM drains, and gave OUTM 0.43 fF of coupling
+against 0.11 fF on OUTP. Adding and removing capacitors in the extracted netlist showed about 450 mV
+of offset per fF of SAENI coupling difference and about 110 mV per fF of plain load difference
+between the outputs. With A B B A the M fingers sit outside and the P fingers inside, so no wiring
+meets both outputs alike. The amplifier is now drawn as its own mirror image with M and P exchanged
+(M P M P fingers), SAENI climbs two mirrored spines, each crossing of DM and DP and of OUTM and OUTP
+is made by the opposite net over a metal 2 jumper with a balancing stub on its twin, and VSS links
+between the jumpers and spines act as shields. Intermediate drawings gave +31, -14 and +16 mV, and
+the final one +5.0 mV at tt (bisection decks on the extracted block, run while it was drawn and not
+kept). A first sense bench also placed the idle column driver from its schematic, which made
+signoff judge the row on the schematic; the bench now puts a measured 1.9 fF on each line for it.
+A Tcl procedure named ``port`` in the script replaced Magic's own ``port`` command, as ``snap`` did in
+the decoder's; the label helper was renamed.

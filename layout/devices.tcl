@@ -1,4 +1,5 @@
-# Device placement shared by the header and grounding-pair scripts
+# Device placement shared by the scripts that draw blocks from the kit's generators
+source [file join [file dirname [info script]] ports.tcl]
 
 # device sizes from the schematic
 proc sizes {path inst} {
@@ -31,11 +32,13 @@ proc pin {name index layer x0 y0 x1 y1} {
 }
 
 # Generate one device in a cell of its own, renamed after the block so that no
-# other script makes a cell of the same name. Boxes come back relative to the
-# gate's lower left corner.
-proc device {block model inst sizes} {
+# other script makes a cell of the same name. Its gate is contacted at the bottom,
+# the top or not at all. Boxes come back relative to the gate's lower left corner.
+proc device {block model inst sizes {contact bottom}} {
     box values 0 0 0 0
-    magic::gencell sky130::$model $inst {*}$sizes nf 1 guard 0 topc 0 botc 1 \
+    set topc [expr {$contact eq "top"}]
+    set botc [expr {$contact eq "bottom"}]
+    magic::gencell sky130::$model $inst {*}$sizes nf 1 guard 0 topc $topc botc $botc \
         full_metal 0 viasrc 0 viadrn 0 viagate 0
     set cell ${block}_[string tolower $inst]
     cellname rename [instance list celldef $inst] $cell
@@ -51,6 +54,7 @@ proc device {block model inst sizes} {
     select clear
     lassign [dict get $boxes gate] x0 y0
     dict for {key box} $boxes {
+        if {$box eq ""} {continue}
         lassign $box a b c d
         dict set boxes $key [list [expr {$a - $x0}] [expr {$b - $y0}] [expr {$c - $x0}] [expr {$d - $y0}]]
     }

@@ -5,25 +5,8 @@ units microns
 set rows 16
 set columns 16
 
-# Port order from the schematic's .subckt line
-set file [open $root/cells/$block.spice]
-regsub -all {\n\+} [read $file] " " text
-close $file
-regexp -line "^\\.subckt $block (.*)$" $text -> ports
-set ports [string trim $ports]
-
-proc grid {value} {return [format %.3fum [expr {round($value * 200) / 200.0}]]}
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [grid $x0] [grid $y0] [grid $x1] [grid $y1]
-    paint $layer
-}
-
-proc place {cell name x y} {
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent [grid $x] [grid $y]
-    identify $name
-}
+source [file join $root layout placing.tcl]
+set ports [subckt_ports $root/cells/$block.spice $block]
 
 # Paints a strip of metal in the top cell and labels it; a port if the schematic lists the name
 proc pin {name layer x0 y0 x1 y1} {
@@ -140,6 +123,12 @@ for {set column 0} {$column < $columns} {incr column} {
     lassign $cell_blb cell_left cell_right
     rect metal2 [expr {$gnd_x + $left}] [expr {$jog - 0.13}] [expr {$x + $cell_right}] [expr {$jog + 0.13}]
     pin BLB$column metal2 [expr {$x + $cell_left}] [expr {$jog - 0.13}] [expr {$x + $cell_right}] 0
+
+    # Both bitlines on down to the core's bottom edge at the cell's own x, where the column
+    # periphery meets them. BLB passes beside the pair, which fills only the column's left side.
+    lassign $cell_bl left right
+    rect metal2 [expr {$x + $left}] $gnd_y [expr {$x + $right}] [expr {$gnd_y + $gnd_h}]
+    rect metal2 [expr {$x + $cell_left}] $gnd_y [expr {$x + $cell_right}] $jog
 }
 
 # BLGND and VSS along the row of grounding pairs

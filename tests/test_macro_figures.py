@@ -139,3 +139,11 @@ def test_extracted_inner_nets_read_under_schematic_names():
     table = schematic_names({"time": [0.0], "v(xmacro.xcore.xr5c12_qb)": [1.0], "v(xcore.xr0c3_q)": [0.5],
                              "v(xmacro.bl3)": [1.8]})
     assert set(table) == {"time", "v(xmacro.xcore.xr5c12.qb)", "v(xcore.xr0c3.q)", "v(xmacro.bl3)"}
+
+
+def test_whole_macro_extraction_reads_under_schematic_names():
+    from wadi.post import schematic_names
+
+    table = schematic_names({"v(xmacro.xcore_xr5c12_qb)": [1.0], "v(xmacro.xcore_xr15c0_q)": [0.5],
+                             "v(xmacro.xcore_bl3)": [1.8]})
+    assert set(table) == {"v(xmacro.xcore.xr5c12.qb)", "v(xmacro.xcore.xr15c0.q)", "v(xmacro.xcore_bl3)"}

@@ -17,8 +17,13 @@ from .waves import WaveError, column, crossing, read_wrdata, value_at
 
 
 def schematic_names(table):
-    """Columns under the schematic's names: an extracted core's inner net xr5c3_q reads as xr5c3.q."""
-    return {re.sub(r"(xr\d+c\d+)_(qb?)\)", r"\1.\2)", name): values for name, values in table.items()}
+    """Columns under the schematic's names: an extracted core's inner net xr5c3_q reads as xr5c3.q,
+    and the whole macro's xcore_xr5c3_q as xcore.xr5c3.q."""
+    renamed = {}
+    for name, values in table.items():
+        name = re.sub(r"\.xcore_(xr\d+c\d+_qb?)\)", r".xcore.\1)", name)
+        renamed[re.sub(r"(xr\d+c\d+)_(qb?)\)", r"\1.\2)", name)] = values
+    return renamed
 
 
 def _table(name):

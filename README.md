@@ -91,10 +91,13 @@ operation and the areas. In short, from the `.ci/run` on a clean clone of commit
 | C(Q) against C(QB) of the cell | within 1% (own row) | 0.24% | extracted cell |
 | Core: DRC (KLayout deck and Magic), LVS | clean, match | clean, match | drawn core |
 
-The core (the 16 x 16 array with its row headers and column grounding pairs) is drawn in Magic from
-the kit's device generators by the scripts in `layout/`, and every bench that simulates a cell, a
-header, a grounding pair or the core uses their extraction (capacitance only). The decoder, the
-column periphery and the sense amplifiers are schematic, with estimated wire loads. The read margin
+The whole macro is drawn in Magic from the kit's device generators by the scripts in `layout/`: the
+core (the 16 x 16 array with its row headers and column grounding pairs), the decoder, and a sense
+amplifier and a precharge and write driver under each column, assembled by abutment into
+`wadi_macro` (133.4 um by 57.3 um, 7,638 um2), whose LEF abstract `make` writes beside its GDS in
+`build/layout/`. Every bench that simulates a block uses its extraction (capacitance only), and
+`signoff/wadi_macro.toml` runs the regeneration on the macro extracted whole. The ring of dummy
+cells around the array is not drawn. The read margin
 is taken on the schematic half-cell, as the specification asks. Mismatch rows use the kit's mismatch
 models with fixed seeds 1 to N, the same at every corner. ngspice's devices are silent in transient,
 so the locked Hamming distance rows cover supply and temperature only, and each corner's bits are
