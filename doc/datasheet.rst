@@ -615,7 +615,8 @@ with the stable-cell count that one die in a million falls below. A die with few
 the code takes counts as failed. The rates come from the fingerprint bench on 2,048 seeds a corner
 with each cell's flip chance from its own split and the noise fitted on the noisy bench (``make
 identity-figures``, extracted cell and loads, with each noise sigma at the upper end of its 95%
-interval; the design notes give the runs).
+interval; the design notes give the runs). These runs were made before the bitlines were extended
+to the column periphery, which made them 1.5 to 1.9% heavier, and have not been repeated since.
 
 .. list-table::
    :header-rows: 1

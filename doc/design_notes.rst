@@ -1195,3 +1195,19 @@ kept). A first sense bench also placed the idle column driver from its schematic
 signoff judge the row on the schematic; the bench now puts a measured 1.9 fF on each line for it.
 A Tcl procedure named ``port`` in the script replaced Magic's own ``port`` command, as ``snap`` did in
 the decoder's; the label helper was renamed.
+
+Bitlines brought down to the column periphery moved a fingerprint bit
+----------------------------------------------------------------------
+
+To meet the sense amplifiers under the core, each bitline now runs on metal 2 past its grounding
+pair to the core's bottom edge. The extension adds 0.29 fF to BL and 0.39 fF to BLB of the
+fingerprint bench's row (19.81 and 20.40 fF against 19.52 and 20.01 fF), and the ``.ci/run`` of
+commit 997e8f1 found one bit of the model's fs fingerprint file that the bench no longer gave
+(row model_fingerprint_file, fs seed 1). ``make model-bits`` was run again on the extended core and
+its files, and the model's flip files made from the same runs, were committed in place of the old
+ones. The identity's 2,048-seed fingerprint runs, the noisy runs that its flip chances are fitted on
+and the ageing runs were made on the core before the extension (commit c98d6d0) and were not
+repeated. The heavier bitlines turned over the most balanced cells: the model's files changed in 2,
+0, 2, 1 and 5 bits of 256 at tt, ss, ff, sf and fs. Those are the cells that enrollment masks, so
+the identity's statistics should move little, but that is not measured, and ``signoff/pending``
+lists the repeat.

@@ -63,8 +63,9 @@ def spec_rows(configuration):
     with open(os.path.join(ROOT, configuration), "rb") as handle:
         data = tomllib.load(handle)
     rows = []
-    if "include" in data:
-        rows += spec_rows(data["include"])
+    included = data.get("include", [])
+    for path in [included] if isinstance(included, str) else included:
+        rows += spec_rows(path)
     return rows + data.get("spec", [])
 
 
