@@ -2,7 +2,7 @@
 PYTHON ?= python3
 TCLSH ?= tclsh
 SIGNOFF ?= signoff
-CONFIGS := $(filter-out %.limits.toml %.first.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists benches layout fingerprint crossings ones-bias model-bits noise-hd flip-prob ageing identity-figures plots test unit signoff clean
 all: netlists benches vvp tb layout

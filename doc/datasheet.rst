@@ -265,7 +265,7 @@ Energy
 ~~~~~~
 
 The macro's own supply, apart from the pin buffers, integrated over each operation on the extracted
-core with the schematic periphery, in the same runs as the results table. The write and read figures
+core and periphery (each block from its own layout), in the same runs as the results table. The write and read figures
 are the checkerboard bench's 16 writes and 16 reads divided by 16. Its deck takes looser time steps
 than the macro bench's, which moved the checkerboard's energy at tt by 0.3% against the same deck at
 ngspice's own settings (see the design notes).
@@ -277,13 +277,13 @@ ngspice's own settings (see the design notes).
      - Supply energy at tt
      - Bench
    * - Regeneration and read of one row (13 cycles)
-     - 0.33 pJ a bit, 5.3 pJ a row
+     - 0.41 pJ a bit, 6.5 pJ a row
      - macro, seeds 1 and 2
    * - Write of one 16-bit word (2 cycles)
-     - 2.9 pJ
+     - 3.3 pJ
      - sram, seeds 1 and 2
    * - Read of one 16-bit word (3 cycles)
-     - 3.2 pJ
+     - 4.7 pJ
      - sram, seeds 1 and 2
 
 Layout and area
@@ -385,7 +385,7 @@ The sequencer
 Liberty corners one at a time with a 5% derate. It routes with no violation on an 87 um square die,
 with 1.53 ns of setup slack and 0.46 ns of hold slack at the slow corner and 6.18 ns and 0.15 ns at
 the fast one, with the platform's nominal extraction at both (the ``.ci/run`` on a clean clone of
-commit c98d6d0). Its own testbench runs it around the timed model with a fixed-seed random order of regenerations, writes and reads, a start while busy and a reset
+commit 56935a7). Its own testbench runs it around the timed model with a fixed-seed random order of regenerations, writes and reads, a start while busy and a reset
 in the middle of a regeneration, and checks the pin protocol and every read word.
 
 An enrollment (op 3) regenerates and reads row ``addr`` 15 times back to back, which takes

@@ -1211,3 +1211,42 @@ repeated. The heavier bitlines turned over the most balanced cells: the model's 
 0, 2, 1 and 5 bits of 256 at tt, ss, ff, sf and fs. Those are the cells that enrollment masks, so
 the identity's statistics should move little, but that is not measured, and ``signoff/pending``
 lists the repeat.
+
+CI time with the drawn periphery
+--------------------------------
+
+Two ``.ci/run`` runs on clean clones with an empty HOME, on a machine with nothing else running,
+both over the aim of 30 minutes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Wall time
+     - CPU time
+     - Verdicts
+   * - 997e8f1
+     - 38:19
+     - 228 minutes
+     - wadi.toml failed model_fingerprint_file at fs (entry above); the other five configurations passed
+   * - 56935a7
+     - 38:37
+     - 226 minutes
+     - all six SIGNOFF PASS
+
+The macro's configuration ran with six cores, the core's with one, and the four new configurations
+one after another on the eighth (``make signoff``), which holds at most 19.4 GB at once (``free``
+sampled every 30 s). The core and the chain of new configurations were done after about 20 and 16
+minutes, and the macro's configuration took the rest: 32 minutes of rows and 5 of planted faults.
+It held about 186 CPU-minutes (the run's total less the other five configurations and the build),
+against about 124 in the quiet run of commit 20fd791, when the periphery was schematic. Alone at tt,
+two checkerboard and two regeneration runs on the extracted blocks took 802 CPU-seconds, about 8%
+over the schematic periphery's, so most of the rise comes from running six whole-macro decks at once,
+which slows each of them (a checkerboard run at tt took 6.3 minutes in CI). With 186 CPU-minutes it
+cannot finish within 30 minutes on six cores. Seven cores would bring the peak near
+the machine's 23 GB. The second run also tried listing the checkerboard's own row in a file included
+ahead of the locked rows, to start its long runs first. signoff kept its order (regenerations, then
+fingerprints, then the checkerboard), so that file was taken out again. The time must come from the
+whole-macro decks themselves, for example fewer saved nodes or a looser step where a bench allows
+it. Records: ``build/records/ci_997e8f1.log``, ``.time`` and ``.mem``, and the same for 56935a7.
+The aim stays in ``signoff/pending`` with two recorded attempts.

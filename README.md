@@ -66,22 +66,22 @@ storage policy).
 
 The datasheet, `doc/datasheet.rst`, gives every row of the specification at every corner with its
 limit, the netlist it comes from and the run that made it, with its plots, the energy of each
-operation and the areas. In short, from the `.ci/run` on a clean clone of commit c98d6d0:
+operation and the areas. In short, from the `.ci/run` on a clean clone of commit 56935a7:
 
 | Row | Limit | Worst figure | Netlist |
 | --- | --- | --- | --- |
-| Whole macro regenerates row 5 and reads it: bits unlike the settled cells, other rows disturbed (2 seeds) | 0 | 0 at every corner | extracted core, schematic periphery |
-| Within-class fractional HD, 256 seeds, supply and temperature | at most 12% (stretch 6%) | 3.1% (fs) | extracted cell and loads |
+| Whole macro regenerates row 5 and reads it: bits unlike the settled cells, other rows disturbed (2 seeds) | 0 | 0 at every corner | extracted core and periphery |
+| Within-class fractional HD, 256 seeds, supply and temperature | at most 12% (stretch 6%) | 3.5% (fs) | extracted cell and loads |
 | Within-class HD with device noise, 32 seeds, tt and ss (own row; 256 seeds at every corner in the datasheet) | at most 12% (target 6%) | 1.6% (ss) | extracted cell and loads, with channel noise, flicker offsets and the kT/C sample |
 | Part of the HD that device noise adds, latch estimate from `.noise` | at most 12% (own row) | 5.2% (ff) | extracted cell |
-| Fraction of ones, 256 seeds | 0.40 to 0.60 | 0.461 (tt) to 0.484 (ss) | extracted cell and loads |
+| Fraction of ones, 256 seeds | 0.40 to 0.60 | 0.469 (tt) to 0.484 (ss) | extracted cell and loads |
 | Generation time at ss, 1.62 V (2 seeds) | at most 40 ns | 6.9 ns (-40 C), 4.6 ns (85 C) | extracted core |
-| Generation time through the decoder, every corner (own row) | at most 40 ns | 7.6 ns (ss) | extracted core, schematic periphery |
-| Energy per generated and read bit (2 seeds) | at most 1 pJ | 0.33 pJ (tt) | extracted core, schematic periphery |
-| Checkerboard bits in error, all 16 rows (2 seeds) | 0 | 0 at every corner | extracted core, schematic periphery |
-| Highest unselected wordline during the checkerboard (own row) | at most 10% of VDD | 1.5% (ff) | extracted core, schematic periphery |
+| Generation time through the decoder, every corner (own row) | at most 40 ns | 5.5 ns (ss) | extracted core and periphery |
+| Energy per generated and read bit (2 seeds) | at most 1 pJ | 0.41 pJ (tt) | extracted core and periphery |
+| Checkerboard bits in error, all 16 rows (2 seeds) | 0 | 0 at every corner | extracted core and periphery |
+| Highest unselected wordline during the checkerboard (own row) | at most 10% of VDD | 1.3% (ff) | extracted core and periphery |
 | Read SNM at 1.62 V, mean minus 4 sigma, 200 cells | at least 50 mV (stretch 80 mV) | 320 mV (sf) | schematic |
-| Model's generation time against the extracted core, same corner and seed | at most 15% | 4.8% (ss) | model and extracted core |
+| Model's generation time against the extracted core, same corner and seed | at most 15% | 4.9% (ss) | model and extracted core |
 | Model's fingerprint file (one whole row a run) and rows against the transistors | 0 (own rows) | 0 at every corner | model and extracted cell |
 | Ageing bench's netlist copy at zero shift against the fingerprint bench, 8 seeds (own row) | 0 | 0 | extracted cell and loads |
 | Identity bits in error after correction, committed statistical die (own row) | 0 | 0 | Python alone |
@@ -89,7 +89,11 @@ operation and the areas. In short, from the `.ci/run` on a clean clone of commit
 | Enrollments of every row with the model's cells flipping, known-answer and tt chances: failed checks (own rows) | 0; 0 | 0; 0 | RTL and model in Icarus |
 | Sequencer through ORFS on sky130hd at 100 MHz: violations; worst setup and hold slack, slow and fast, 5% derate | 0; at least 0 | 0; 1.53 and 0.46 ns slow, 6.18 and 0.15 ns fast | routed sequencer |
 | C(Q) against C(QB) of the cell | within 1% (own row) | 0.24% | extracted cell |
-| Core: DRC (KLayout deck and Magic), LVS | clean, match | clean, match | drawn core |
+| Sense amplifier alone: wrong or late decisions on a 100 mV split of either sign, tt, ss, ff (2 seeds) | 0 | 0 | extracted sense amplifier |
+| Column driver alone: cells of a 16-cell column not written within 5 ns, tt, ss, ff and fs at 1.62 V, -40 C (2 seeds) | 0 | 0 | extracted driver, cells and grounding pair |
+| Decoder alone: addresses whose WL or BCSW is late or whose unselected lines pass 10%, tt, ss, ff (2 seeds) | 0 | 0 | extracted decoder, the core's loads |
+| Macro extracted whole from its assembled layout: regeneration and read errors, tt (2 seeds) | 0 | 0 | extracted macro |
+| Core, decoder, sense amplifier, column driver and assembled macro: DRC (KLayout deck and Magic), LVS; the macro's LEF | clean, match; checked | clean, match; pass | drawn blocks |
 
 The whole macro is drawn in Magic from the kit's device generators by the scripts in `layout/`: the
 core (the 16 x 16 array with its row headers and column grounding pairs), the decoder, and a sense
@@ -133,14 +137,18 @@ corner named, on the extracted core):
 | seq | block decks for the model's figures at tt, the sequencer's testbench and reset test in Icarus | 50 s |
 | flow | the sequencer through ORFS on sky130hd, then timing at the slow and fast corners (two cores) | 2.5 min |
 
-That whole `.ci/run`, both configurations side by side, took 30.0 minutes on 8 cores (191
-CPU-minutes) on a clean clone of commit c98d6d0 with an empty HOME, against the aim of 30, with
-other simulations sharing the machine for its last eight minutes (see the design notes). The run of
-commit 20fd791 took 21.8 minutes (141 CPU-minutes) on a quiet machine. The per-run times above
-come from earlier machines except those of the noise, noisy, model, ageing and identity benches, and run
-times differ by about a third between machines. Both configurations ended SIGNOFF PASS.
-`signoff/pending` holds the parts not built yet (the dummy ring and the drawn periphery's
-configurations), the identity's goal of 1e-9 a die (1e-6 is met), the flip chances' fit, which at
+That whole `.ci/run`, all six configurations side by side, took 38.6 minutes on 8 cores (226
+CPU-minutes) on a clean clone of commit 56935a7 with an empty HOME, against the aim of 30, which it
+misses (`signoff/pending`, entry ci-time; the design notes give the runs). Every configuration ended
+SIGNOFF PASS. The per-run times above come from earlier machines except those of the noise, noisy,
+model, ageing and identity benches, and run times differ by about a third between machines. The
+macro and sram times were taken before the periphery was drawn. A regeneration on the macro
+extracted whole (signoff/wadi_macro.toml) takes about 3 CPU-minutes at tt (356 CPU-seconds for two
+runs, `/usr/bin/time`), and two checkerboard and two regeneration runs of signoff/wadi.toml on the
+extracted blocks took 802 CPU-seconds together at tt.
+`signoff/pending` holds the dummy ring, not built, CI's time, the identity's goal of 1e-9 a die
+(1e-6 is met), the identity's figures not yet made again on the core whose bitlines reach the
+column periphery, the flip chances' fit, which at
 its most likely sigma under-predicts flips on unseen seeds, the model's generation time on four ss
 seeds that CI does not run (15.1 to 24.4% against 15%), and
 the fingerprint bench's time step near balance. The areas are in the datasheet: the cell is 14.1 um2 on its
@@ -160,7 +168,7 @@ pitch and the core 4,068 um2.
     make plots          # the datasheet's plots and results table from the last signoff runs
 
 `make` alone builds the generated netlists, the generated decks, the co-simulated logic, the logic
-testbenches and the drawn layouts from source. Every target after `make test` runs outside CI. The
+testbenches, the drawn layouts and the macro's LEF abstract from source. Every target after `make test` runs outside CI. The
 results of `make crossings`, `make ones-bias`, `make noise-hd`, `make flip-prob`, `make ageing` and
 `make identity-figures` are recorded in `doc/design_notes.rst`, the files of `make model-bits` and
 the flip files of `make identity-figures` are committed in `model/`,
