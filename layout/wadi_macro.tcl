@@ -39,9 +39,11 @@ proc outline {cell} {
 proc labelled {cell name} {
     load $cell
     select top cell
+    box values -999um -999um -999um -999um
     findlabel $name
     set found [box values]
     select clear
+    if {[lindex $found 0] == -999} {error "$cell has no label $name"}
     return $found
 }
 
