@@ -169,7 +169,7 @@ identity-figures: all
 	cat build/identity/fit.txt build/identity/figures.txt
 
 # Datasheet plots and results table from the last signoff runs (outside CI; name the run)
-PLOT_RUN ?= the last signoff run of both configurations
+PLOT_RUN ?= the last signoff run of every configuration
 plots: layout
 	$(PYTHON) doc/plots.py "$(PLOT_RUN)" build/signoff build/layout doc/img
 
