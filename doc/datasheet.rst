@@ -558,7 +558,7 @@ An identity is taken from the 256 cells by enrollment once, at 1.8 V and 27 C, a
 on demand at any supply and temperature of the specification's range. Enrollment masks the cells that
 noise can turn over, and a BCH code in the code-offset form corrects the few stable bits that still
 come out wrong. The identity has 71 bits of entropy after what the public helper data gives away,
-and the chance that a die fails to give it back bit for bit is at most 8.3e-7 at every corner.
+and the chance that a die fails to give it back bit for bit is at most 7.3e-7 at every corner.
 
 Enrollment and reconstruction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -615,8 +615,9 @@ with the stable-cell count that one die in a million falls below. A die with few
 the code takes counts as failed. The rates come from the fingerprint bench on 2,048 seeds a corner
 with each cell's flip chance from its own split and the noise fitted on the noisy bench (``make
 identity-figures``, extracted cell and loads, with each noise sigma at the upper end of its 95%
-interval; the design notes give the runs). These runs were made before the bitlines were extended
-to the column periphery, which made them 1.5 to 1.9% heavier, and have not been repeated since.
+interval; the design notes give the runs). The 2,048-seed runs are on the core whose bitlines reach
+the column periphery. The noisy runs that the sigmas are fitted on were made before that, when the
+bitlines were 1.5 to 1.9% lighter.
 
 .. list-table::
    :header-rows: 1
@@ -627,26 +628,26 @@ to the column periphery, which made them 1.5 to 1.9% heavier, and have not been 
      - Identity bits
      - Failure rate a die, fresh and after 10 years
    * - tt, 1.8 V, 27 C
-     - 6.1% (7.05%)
+     - 6.1% (6.99%)
      - 0.10% (0.33%)
-     - 72.2
-     - 1.6e-13
+     - 72.7
+     - 1.5e-13
    * - ss, 1.62 V, -40 C
      - 8.9% (9.99%)
      - 0.59% (0.97%)
      - 71.1
      - 7.6e-8
    * - ff, 1.98 V, 85 C
-     - 12.4% (13.61%)
+     - 12.3% (13.56%)
      - 0% (0.17%)
-     - 72.7
-     - 8.3e-7
+     - 73.2
+     - 7.3e-7
 
 One code serves every corner, so the table's identity bits differ only through each corner's fraction
 of ones, and the product counts 71.1. Every cell whose bit moves between 1.8 V, 27 C and the corner
 was masked by enrollment. The figures after 10 years are bounded by the fresh ones, because under the
 inverse-storage policy ageing only moves a stable cell towards its enrolled bit. The limit of 1e-6 a
-die is met, and the goal of 1e-9 is not: it needs a stable-bit error bound under 0.45%. The
+die is met, and the goal of 1e-9 is not: it needs a stable-bit error bound under 0.49%. The
 supply and temperature corners sf and fs were not run on 2,048 seeds.
 
 Identification
@@ -656,7 +657,7 @@ A public identification compares the raw 256 bits with a stored copy and accepts
 up to a threshold, as the low-and-low paper does (section IV). Over 8 dies of 256 seeds a corner,
 the worst within-class distance is at ss: 9.6 bits mean and 3.0 sigma, a regeneration at the corner
 against one at 1.8 V and 27 C, both with noise. Different dies are 129.6 bits apart with a sigma of
-7.5 (252 pairs). The identification fail rate is the worse of false acceptance (the paper's false
+7.8 (252 pairs). The identification fail rate is the worse of false acceptance (the paper's false
 detection rate) and false rejection (its false alarm rate), each from a normal fit, and the
 threshold is the one that makes it least:
 
@@ -671,10 +672,10 @@ threshold is the one that makes it least:
      - Fail rate
    * - wadi-print at ss, 1.62 V, -40 C (``make identity-figures``, extracted cell and loads)
      - 256
-     - 44
-     - 1.6e-30
-     - 1.3e-31
-     - 1.6e-30
+     - 43
+     - 4.0e-29
+     - 6.4e-30
+     - 4.0e-29
    * - low-and-low paper at 1.1 V or 100 C (its section IV)
      - 128
      - 18

@@ -1205,12 +1205,11 @@ fingerprint bench's row (19.81 and 20.40 fF against 19.52 and 20.01 fF), and the
 commit 997e8f1 found one bit of the model's fs fingerprint file that the bench no longer gave
 (row model_fingerprint_file, fs seed 1). ``make model-bits`` was run again on the extended core and
 its files, and the model's flip files made from the same runs, were committed in place of the old
-ones. The identity's 2,048-seed fingerprint runs, the noisy runs that its flip chances are fitted on
-and the ageing runs were made on the core before the extension (commit c98d6d0) and were not
-repeated. The heavier bitlines turned over the most balanced cells: the model's files changed in 2,
-0, 2, 1 and 5 bits of 256 at tt, ss, ff, sf and fs. Those are the cells that enrollment masks, so
-the identity's statistics should move little, but that is not measured, and ``signoff/pending``
-lists the repeat.
+ones. The noisy runs that the identity's flip chances are fitted on and the ageing runs were made on
+the core before the extension (commit c98d6d0) and were not repeated; the 2,048-seed fingerprint
+runs were (next entry). The heavier bitlines turned over the most balanced cells: the model's files changed in 2,
+0, 2, 1 and 5 bits of 256 at tt, ss, ff, sf and fs. Those are the cells that enrollment masks, and
+the identity's figures moved little (next entry).
 
 CI time with the drawn periphery
 --------------------------------
@@ -1250,3 +1249,17 @@ fingerprints, then the checkerboard), so that file was taken out again. The time
 whole-macro decks themselves, for example fewer saved nodes or a looser step where a bench allows
 it. Records: ``build/records/ci_997e8f1.log``, ``.time`` and ``.mem``, and the same for 56935a7.
 The aim stays in ``signoff/pending`` with two recorded attempts.
+
+Identity figures on the extended core
+-------------------------------------
+
+The fingerprint bench's 2,048 seeds at tt, ss and ff were run again on the core whose bitlines reach
+the column periphery (the same command and seed as ``make identity-figures``, folder
+``build/identity/fingerprint``), with the sigmas fitted before (the noisy runs were not repeated).
+Masked cells came to 124, 182 and 252 of 2,048 (bounds 6.99%, 9.99% and 13.56%), and stable bits in
+error to 2 of 1,924, 11 of 1,866 and 0 of 1,796, so ss is unchanged and the code stays BCH(255, 163)
+with t = 12 on 193 cells and 71.1 bits. It fails 1.5e-13, 7.6e-8 and 7.3e-7 of dies at tt, ss and
+ff. The largest stable-bit error bound that still gives 64 bits is 1.09% at 1e-6 and 0.49% at 1e-9.
+Identification at ss: within-class 9.56 bits mean and 2.96 sigma, between dies 129.6 and 7.77, and
+at a threshold of 43 bits a false acceptance of 4.0e-29 and a false rejection of 6.4e-30 from the
+normal fits. The previous run's output is kept as ``build/identity/figures_c98d6d0.txt``.

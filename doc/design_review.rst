@@ -190,7 +190,7 @@ noisy benches on seeds that CI does not run, added the last thirteen.
      - Binomial over dies at the upper 95% bound of the pooled error, sized at the one-in-a-million
        mask count, with one-die figures labelled so.
      - ``wadi/failure.py`` and ``tests/test_identity.py`` (6.76e-4 worked by hand); ``make
-       identity-figures`` on 2,048 seeds at tt, ss and ff, recorded in the design notes (8.3e-7 a
+       identity-figures`` on 2,048 seeds at tt, ss and ff, recorded in the design notes (7.3e-7 a
        die at worst, with 71.1 bits).
    * - The noisy and identity runs would blow the CPU budget (640 CPU-minutes at R = 15).
      - serious

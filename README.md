@@ -112,11 +112,11 @@ noise_hd_estimate). The ageing estimate, the helper data and the sequencer's enr
 described in the datasheet.
 
 The identity (datasheet, section Identity) is 71 bits, reconstructed bit for bit with a failure
-rate of at most 8.3e-7 a die at tt, ss and ff (limit 1e-6, goal 1e-9), fresh and after 10 years
+rate of at most 7.3e-7 a die at tt, ss and ff (limit 1e-6, goal 1e-9), fresh and after 10 years
 under the inverse-storage policy, from `make identity-figures` on 2,048 seeds a corner (extracted
 cell and loads, with each cell's flip chance from its own split). Its code is BCH(255, 163) with
 t = 12, from the BCH codes of the galois package. The raw 256 bits identify a die with a fail rate
-of 1.6e-30 at a threshold of 44 bits (normal fits, worst corner ss).
+of 4.0e-29 at a threshold of 43 bits (normal fits, worst corner ss).
 
 The benches are single-threaded. Measured CPU time for one run on one core (from `signoff sim` at the
 corner named, on the extracted core):
@@ -147,8 +147,8 @@ extracted whole (signoff/wadi_macro.toml) takes about 3 CPU-minutes at tt (356 C
 runs, `/usr/bin/time`), and two checkerboard and two regeneration runs of signoff/wadi.toml on the
 extracted blocks took 802 CPU-seconds together at tt.
 `signoff/pending` holds the dummy ring, not built, CI's time, the identity's goal of 1e-9 a die
-(1e-6 is met), the identity's figures not yet made again on the core whose bitlines reach the
-column periphery, the flip chances' fit, which at
+(1e-6 is met), the noisy runs behind the flip chances, not yet made again on the core whose
+bitlines reach the column periphery, the flip chances' fit, which at
 its most likely sigma under-predicts flips on unseen seeds, the model's generation time on four ss
 seeds that CI does not run (15.1 to 24.4% against 15%), and
 the fingerprint bench's time step near balance. The areas are in the datasheet: the cell is 14.1 um2 on its
