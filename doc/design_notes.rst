@@ -1248,7 +1248,10 @@ ahead of the locked rows, to start its long runs first. signoff kept its order (
 fingerprints, then the checkerboard), so that file was taken out again. The time must come from the
 whole-macro decks themselves, for example fewer saved nodes or a looser step where a bench allows
 it. Records: ``build/records/ci_997e8f1.log``, ``.time`` and ``.mem``, and the same for 56935a7.
-The aim stays in ``signoff/pending`` with two recorded attempts.
+A third run, of commit 7523d86 (the same configurations, the include file taken out), took 34:08
+and 200 CPU-minutes with all six SIGNOFF PASS and a peak of 19.3 GB, so the two earlier times also
+vary by several minutes between runs. The aim stays in ``signoff/pending`` with three recorded
+attempts (``build/records/ci_7523d86.*`` for the third).
 
 Identity figures on the extended core
 -------------------------------------

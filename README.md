@@ -138,8 +138,9 @@ corner named, on the extracted core):
 | flow | the sequencer through ORFS on sky130hd, then timing at the slow and fast corners (two cores) | 2.5 min |
 
 That whole `.ci/run`, all six configurations side by side, took 38.6 minutes on 8 cores (226
-CPU-minutes) on a clean clone of commit 56935a7 with an empty HOME, against the aim of 30, which it
-misses (`signoff/pending`, entry ci-time; the design notes give the runs). Every configuration ended
+CPU-minutes) on a clean clone of commit 56935a7 with an empty HOME, and 34.1 minutes (200
+CPU-minutes) for commit 7523d86, against the aim of 30, which it misses (`signoff/pending`, entry
+ci-time; the design notes give the runs). Every configuration ended
 SIGNOFF PASS. The per-run times above come from earlier machines except those of the noise, noisy,
 model, ageing and identity benches, and run times differ by about a third between machines. The
 macro and sram times were taken before the periphery was drawn. A regeneration on the macro
