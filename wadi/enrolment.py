@@ -18,7 +18,7 @@ import numpy as np
 from .bias import wilson_interval
 from .failure import (CELLS, best_threshold, binomial_stable, choose_code, counted_rates, design,
                       design_count, error_bound, largest_error, _fit)
-from .flips import runs_by_corner
+from .flips import cell_flips, runs_by_corner
 from .identity import REGENERATIONS
 
 ROWS = 16
@@ -156,14 +156,13 @@ def noisy_cells(folder, corner, seeds=None):
     for sample, figures in runs_by_corner(folder).get(corner, []):
         if seeds is not None and sample not in seeds:
             continue
-        for name in ("split_mv", "flip_probability", "runs"):
-            if name not in figures:
-                raise EnrolmentError(f"{folder} {corner} sample {sample}: no {name}")
-        runs = int(figures["runs"])
-        flips = figures["flip_probability"] * runs
-        if abs(flips - round(flips)) > 1e-6:
-            raise EnrolmentError(f"{folder} {corner} sample {sample}: {flips} flips is not a count")
-        found[sample] = (figures["split_mv"], round(flips), runs)
+        if "split_mv" not in figures:
+            raise EnrolmentError(f"{folder} {corner} sample {sample}: no split_mv")
+        try:
+            flips, runs = cell_flips(figures)
+        except ValueError as error:
+            raise EnrolmentError(f"{folder} {corner} sample {sample}: {error}") from None
+        found[sample] = (figures["split_mv"], flips, runs)
     if not found:
         raise EnrolmentError(f"no noisy runs of {corner} under {folder}")
     return found
