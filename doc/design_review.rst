@@ -7,7 +7,8 @@ failing case they showed, what the plan does about it now, and the test or run t
 second reading of the plan added the next two rows. A review of the landed macro and of the second
 phase's plan, by reading and hand arithmetic, added the next thirteen. A review of the noise,
 lifetime, model and identity work, by reading, three small ``.noise`` runs and runs of the model and
-noisy benches on seeds that CI does not run, added the last thirteen.
+noisy benches on seeds that CI does not run, added the next thirteen. A report on the energy
+table added the last.
 
 .. list-table::
    :header-rows: 1
@@ -291,3 +292,8 @@ noisy benches on seeds that CI does not run, added the last thirteen.
      - The release-shift check runs with the sample off, the sample scales with the amplitude, and
        its own check takes 90 short runs that stop at the release.
      - ``tests/test_noisy.py``.
+   * - The regeneration energy, 0.41 pJ a bit, holds from idle; after another operation a
+       regeneration also recharges that operation's bitlines.
+     - minor
+     - The datasheet and README state both conditions.
+     - The datasheet's Energy table.

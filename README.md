@@ -77,7 +77,7 @@ operation and the areas. In short, from the `.ci/run` on a clean clone of commit
 | Fraction of ones, 256 seeds | 0.40 to 0.60 | 0.469 (tt) to 0.484 (ss) | extracted cell and loads |
 | Generation time at ss, 1.62 V (2 seeds) | at most 40 ns | 6.9 ns (-40 C), 4.6 ns (85 C) | extracted core |
 | Generation time through the decoder, every corner (own row) | at most 40 ns | 5.5 ns (ss) | extracted core and periphery |
-| Energy per generated and read bit (2 seeds) | at most 1 pJ | 0.41 pJ (tt) | extracted core and periphery |
+| Energy per generated and read bit, regeneration from idle with the bitlines precharged (2 seeds) | at most 1 pJ | 0.41 pJ (tt); more after another operation, whose bitlines the regeneration's precharge also recharges | extracted core and periphery |
 | Checkerboard bits in error, all 16 rows (2 seeds) | 0 | 0 at every corner | extracted core and periphery |
 | Highest unselected wordline during the checkerboard (own row) | at most 10% of VDD | 1.3% (ff) | extracted core and periphery |
 | Read SNM at 1.62 V, mean minus 4 sigma, 200 cells | at least 50 mV (stretch 80 mV) | 320 mV (sf) | schematic |
