@@ -270,10 +270,9 @@ are the checkerboard bench's 16 writes and 16 reads divided by 16. Its deck take
 than the macro bench's, which moved the checkerboard's energy at tt by 0.3% against the same deck at
 ngspice's own settings (see the design notes).
 
-Every regeneration opens with a precharge cycle. The macro bench starts it from idle, with every
-bitline already high. A regeneration that follows another operation with no idle cycle between, as
-in an enrollment or a reconstruction, also recharges the bitlines that operation discharged, and so
-takes more than the table gives; this datasheet has no figure for that case.
+Every regeneration opens with a precharge cycle. One that follows another operation with no idle
+cycle between, as in an enrollment or a reconstruction, also recharges the bitlines that operation
+discharged, and so takes more than the table gives; this datasheet has no figure for that case.
 
 .. list-table::
    :header-rows: 1
